@@ -1,0 +1,89 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    Findings of the plan review and their cover
+.. ------------------------------------------------------------------------------
+
+=========================
+1 Design review findings
+=========================
+
+The plan was reviewed before circuit work by reviewers who saw only the specification and the plan. They worked concrete cases through it by hand and with small behavioural loop models, and reported faults that they could show. A second reading of the plan added one case (item 14). The table below gives each failing case, its severity, the fix taken into the design and the run that covers it. Where that run needs a part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A resistor in series with C2 let Cd's charge leave through it, so out2 was still far off at the next decision and a loop with limited swings went unstable.
+     - Serious
+     - The a1 path is a capacitor Cff from out1 to sum2, C2 joins out2 to sum2 directly, and Cd's charge lands on C2.
+     - ``stability_integrator2`` at every corner, and the row ``out2_direct_step`` (bench ``settling_integrator2``) at every corner.
+   * - 2
+     - With vref fed through 100 Ohm, the vcm divider and DAC current moved the density by 0.0065 at 1.25 V and pushed one trim sample past 15 mV.
+     - Serious
+     - vcm is tapped by two 50 kOhm strings, the vref pin is specified for a source of 10 Ohm or less, and every bench feeds vref through 10 Ohm.
+     - ``conversion_typical`` and ``trim_offset_error``.
+   * - 3
+     - At the fast RC corner out1 and out2 clipped and the SNDR fell to 43 to 56 dB.
+     - Serious
+     - tau1 = 5 Ts, tau2 = 2 Ts and a0 = 1.1 at typical (C1 = 8.6 pF, C2 = 2.5 pF, Cd = 0.275 pF). The first transistor runs with a DC rail still left both outputs out of range at fast_cold, so tau1 is now 6.5 Ts (C1 = 11.2 pF) and Cd is 0.211 pF, which keeps the loop filter's ratios and scales both swings by 1 / 1.3.
+     - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` on the conversion bench at every corner. ``sndr`` needs the model, which is not built yet.
+   * - 4
+     - Series trim switches gave a 5.1 mV step at the mid-code carry and 1.8 mV of drift.
+     - Serious
+     - Every code step within 0.5 LSB with the switches in, chain drift limits of 40 Ohm (gain) and 15 Ohm (offset), segments from matched rppd units.
+     - ``trim_range`` with the rows ``gain_chain_step`` and ``offset_chain_step`` at every corner. ``accuracy_after_trim`` needs the model, which is not built yet.
+   * - 5
+     - The after-trim budget summed to 4.1 mV against 4 mV.
+     - Serious
+     - The budget is summed linearly and closes at 3.5 mV with the switch limits of item 4 and an OTA1 offset sigma of 0.35 mV.
+     - ``accuracy_after_trim`` at three process corners, not built yet.
+   * - 6
+     - A 384-cycle count carries the first integrator's end states, which alone use 0.008 of the 0.01 agreement limit.
+     - Serious
+     - The agreement row compares charge-balance densities over 32 + 96 cycles.
+     - ``model_agreement`` and the tests of its density measurement, not built yet.
+   * - 7
+     - A 416-cycle transient takes 11.8 CPU minutes, so CI overran its estimate.
+     - Serious
+     - 12 CPU minutes are budgeted per transient, the agreement runs are shortened and planted faults aim at short benches.
+     - The CI time recorded in the README.
+   * - 8
+     - An all-ones bitstream sums to 2^21 and wraps to code 0.
+     - Serious
+     - 22-bit registers and a code saturated at 65535.
+     - ``decimator_bench``, not built yet.
+   * - 9
+     - Each 1 % of gain trim moves the mid-scale error by 6.75 mV, so a sample at both limits needs 42 mV of offset reach.
+     - Minor
+     - Offset reach of +-45 mV, and the offset reach is taken after the sample's own best gain code.
+     - ``trim_offset_reach`` (the measurement in ``measure/trim.py``).
+   * - 10
+     - rppd at its fast corner gave 10.1 uA of rail current at 1.3 V.
+     - Minor
+     - Rin = 121 kOhm at mid code.
+     - ``rail_load_stretch`` at every corner, at gain code 000000.
+   * - 11
+     - An integrator alone has no DC feedback, so its output sits at a rail in an AC bench.
+     - Minor
+     - The benches add a DC servo whose pole is far below crossover.
+     - ``stability_integrator1`` and ``stability_integrator2``.
+   * - 12
+     - At 55 % clock duty out2 spans 0.37 to 0.83 V.
+     - Minor
+     - None in the circuit.
+     - A recorded conversion run at 45 % and 55 % duty (``make duty``).
+   * - 13
+     - Resistor noise rises by 1.1 dB at 110 C.
+     - Minor
+     - None needed, about 75 dB SNR remains.
+     - ``sndr`` on the model, not built yet.
+   * - 14
+     - With out1 centred at 0.5 V, OTA1 sources 2 uA into R2, which needs 2.5 mV at sum1 (12 mV at the rail) and drifts by 3.4 mV as gm falls at 110 C.
+     - Serious
+     - Rbal (50 kOhm rppd from vref to out1) supplies the 2 uA, so OTA1 carries no DC load. trim_range runs with integrator2 and Rbal connected.
+     - The row ``ota1_dc_load`` (bench ``trim_range``) at every corner. The model's offset parameters will come from the same configuration.

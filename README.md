@@ -1,0 +1,78 @@
+# bosrailmeter
+
+bosrailmeter is a rail-telemetry macro for an AI accelerator in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, digitizes the core rail (0.6 to 1.3 V) into a one-bit stream whose density is nominally D = Vrail - 0.45 V. It runs from a 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C, with a 0.6 V reference and a 10 uA bias current from outside. Gain and offset trim pins bring the error within 4 mV after a two-point production trim. A sinc3 decimator by 128 will give a 16-bit code at 62.5 kS/s.
+
+## 1 Block diagram
+
+The rail drives a resistor into the virtual ground of the first active-RC integrator, and a one-bit NRZ resistor DAC, switched between vref and ground, feeds the decision back. Both integrators hold a 0.3 V virtual ground (vcm) tapped from vref, so the density follows vref and not the supply. The comparator decides on the rising clock edge, a flip-flop retimes the decision on the falling edge, and a capacitor Cd from a second DAC output into the second integrator compensates that half-cycle loop delay.
+
+```
+            +----------------+  out1  +----------------+  out2  +-------------+
+  rail ---->|  integrator1   |------->|  integrator2   |------->| comparator  |----> bitstream
+  trim ---->| Rin Roff Rdac1 |        | R2 R2g C2 Cff  |        | StrongARM   |
+            | C1 Rbal OTA1   |        | Cd OTA2        |  clk ->| SR, FF      |
+            +----------------+        +----------------+        +-------------+
+                    ^ dac1                    ^ dac2                    | bit
+                    |                         |                         |
+                    +-------------------------+------ feedback_dac <----+
+                                                      (from vref)
+            +----------------+
+  ibias --->|      bias      |----> bias currents to both integrators, vcm = vref / 2
+  vref  --->|                |
+            +----------------+
+```
+
+The leaves are xschem schematics in `xschem/`, and `spice/railmeter.spice` joins them.
+
+| Leaf | Contents |
+|---|---|
+| bias | 10 uA input mirror with cascoded sinks for both integrators, vcm divider (two 50 kOhm rppd strings) with 5 pF of cap_cmim |
+| integrator1 | rail input network in rppd, 6-bit gain and offset trim chains with NMOS switches, Rdac1, Rbal, C1 and the folded-cascode OTA1 |
+| integrator2 | R2, R2g, C2, Cff, Cd and the two-stage Miller OTA2 |
+| comparator | clock buffer, StrongARM latch, SR latch, falling-edge master-slave flip-flop, bit and bitstream drivers |
+| feedback_dac | predrivers from vdda and output inverters supplied from vref |
+
+No block is self-biased. All bias comes from the ibias pin, so no start-up row applies. A block that is self-biased will bring its own start-up bench.
+
+## 2 Pins
+
+The macro's pins follow. Digital pins swing vssa to vdda.
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vdda, vssa | supply | 1.08 to 1.32 V | analog supply and ground |
+| rail | analog in | 0.6 to 1.3 V | sensed rail, touches only rppd resistors |
+| vref | analog in | 0.6 V, source of 10 Ohm or less | DAC level, vcm tap, comparator threshold, Rbal |
+| ibias | current in | 10 uA | bias current, sunk into an NMOS diode |
+| clk | digital in | 8 MHz, 50 % duty | modulator clock |
+| trim_gain[5:0], trim_offset[5:0] | digital in | static | trim codes, mid code 100000 before trim |
+| bitstream | digital out | 8 MHz | 1 when out2 was above vref, changes on the falling clk edge |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Use
+
+The project needs the tools of the machine image: ngspice 45 with the IHP OSDI models, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+Two commands do the whole set-up on a fresh machine. The first runs the main job, the conversion of the whole circuit at the typical corner, and prints the density at each rail level. The second builds everything from source and passes the tests: the measurements' own tests and `signoff run` on every configuration in `signoff/`.
+
+```
+make conversion
+make test
+```
+
+`make duty` records the conversion at 45 % and 55 % clock duty. It does not gate.
+
+## 5 Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf schematics and symbols |
+| `spice/railmeter.spice` | the level above the leaves |
+| `benches/` | ngspice decks of every row |
+| `measure/` | measurements on the benches' output, with tests in `tests/` |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | design review findings and design failures |
+| `tests/cases/` | inputs written for the tests, `tests/faults/` planted faults |
