@@ -12,6 +12,8 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 export PDK = ihp-sg13g2
 export PDK_ROOT
 
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists conversion duty test pytest signoff deps clean
 
 all: netlists

@@ -30,7 +30,7 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
    * - 3
      - At the fast RC corner out1 and out2 clipped and the SNDR fell to 43 to 56 dB.
      - Serious
-     - tau1 = 5 Ts, tau2 = 2 Ts and a0 = 1.1 at typical (C1 = 8.6 pF, C2 = 2.5 pF, Cd = 0.275 pF). The first transistor runs with a DC rail still left both outputs out of range at fast_cold, so tau1 is now 6.5 Ts (C1 = 11.2 pF) and Cd is 0.211 pF, which keeps the loop filter's ratios and scales both swings by 1 / 1.3.
+     - tau1 = 5 Ts, tau2 = 2 Ts and a0 = 1.1 at typical (C1 = 8.6 pF, C2 = 2.5 pF, Cd = 0.275 pF). The first transistor runs with a DC rail still left both outputs out of range at fast_cold, so tau1 is now 8 Ts (C1 = 13.8 pF) and Cd is 0.172 pF, which keeps the loop filter's ratios and scales both swings by 1 / 1.6.
      - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` on the conversion bench at every corner. ``sndr`` needs the model, which is not built yet.
    * - 4
      - Series trim switches gave a 5.1 mV step at the mid-code carry and 1.8 mV of drift.

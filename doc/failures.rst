@@ -56,4 +56,4 @@ The gain chain's switches are wide (240u/0.13u) to hold the chain's ON-resistanc
 1.10 Integrator swings at fast_cold
 ------------------------------------
 
-With tau1 = 5 Ts (C1 = 8.6 pF) and Cd = 0.275 pF, the conversion at fast_cold, where every RC is about 0.81 of nominal, left out1 at 0.345 to 0.660 V and out2 at 0.349 to 0.845 V over the counted cycles, against 0.37 to 0.63 V and 0.38 to 0.82 V. The density still met its row (0.0052 at 0.7 V). A DC rail makes out1 swing further than the -6 dBFS tone on which the first sizing was based. C1 was raised to 11.2 pF (tau1 = 6.5 Ts) and Cd lowered to 0.211 pF, so the ratios a2 : a1 : a0 stay as they were and both swings shrink by 1 / 1.3. A behavioural loop then kept out1 within 0.38 to 0.62 V and out2 within 0.38 to 0.79 V at 0.6 to 1.25 V over the RC range.
+With tau1 = 5 Ts (C1 = 8.6 pF) and Cd = 0.275 pF, the conversion at fast_cold, where every RC is about 0.81 of nominal, left out1 at 0.345 to 0.660 V and out2 at 0.349 to 0.845 V over the counted cycles, against 0.37 to 0.63 V and 0.38 to 0.82 V. The density still met its row (0.0052 at 0.7 V). A DC rail makes out1 swing further than the -6 dBFS tone on which the first sizing was based. Scaling C1 up and Cd down by one factor keeps the ratios a2 : a1 : a0, and so the noise transfer function, and shrinks both swings by that factor. A factor of 1.3 (C1 = 11.2 pF) still left out1 at 0.363 to 0.638 V and out2 at 0.371 to 0.842 V at fast_cold, because the transistor loop swings further than the behavioural one. The factor is now 1.6: C1 = 13.8 pF (tau1 = 8 Ts) and Cd = 0.172 pF, for which a behavioural loop kept out1 within 0.40 to 0.60 V and out2 within 0.38 to 0.76 V at 0.6 to 1.3 V over the RC range.

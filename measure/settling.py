@@ -10,6 +10,9 @@ import numpy
 from measure import MeasurementError
 from measure.waveform import falling_edges, read_columns, read_values, rising_edges, sample
 
+# The comparator's kickback starts with the clock edge, so out2 is read this long before it.
+DECISION_GUARD = 0.5e-9
+
 
 def step_error(time, output, step_time, decision_time, period):
     """Share of the step still missing at the decision.
@@ -36,7 +39,7 @@ def line_at(time, output, start, stop, instant):
 
 
 def worst_step_error(time, clock, bit, output, vdd, period):
-    """Worst share missing at the rising edge after each edge of bit."""
+    """Worst share missing just before the rising edge after each edge of bit."""
     steps = numpy.sort(numpy.concatenate([rising_edges(time, bit, vdd / 2), falling_edges(time, bit, vdd / 2)]))
     if steps.size == 0:
         raise MeasurementError("bit never changes")
@@ -46,7 +49,7 @@ def worst_step_error(time, clock, bit, output, vdd, period):
         later = clock_rises[clock_rises > step]
         if later.size == 0:
             raise MeasurementError("no rising clock edge after a step")
-        errors.append(step_error(time, output, step, later[0], period))
+        errors.append(step_error(time, output, step, later[0] - DECISION_GUARD, period))
     return max(errors)
 
 

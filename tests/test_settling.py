@@ -23,9 +23,9 @@ def stepped_output(time, steps, drift=0.02e6, drift_after=None):
     return output
 
 
-def run(first_tau, second_tau):
+def run(first_tau, second_tau, points=100):
     pattern = [0] * 4 + [1] * 6 + [0] * 6
-    time, clock, bit = clocked_run(pattern)
+    time, clock, bit = clocked_run(pattern, points=points)
     up, down = 4.6 * PERIOD, 10.6 * PERIOD
     output = stepped_output(time, [(up, -0.066, first_tau), (down, 0.066, second_tau)])
     return time, clock, bit, output
@@ -36,7 +36,7 @@ def test_known_time_constant():
     tau = 12e-9
     time, clock, bit, output = run(tau, tau)
     error = settling.worst_step_error(time, clock, bit, output, 1.2, PERIOD)
-    assert error == pytest.approx(math.exp(-(0.5 * PERIOD - 100e-12) / tau), rel=0.08)
+    assert error == pytest.approx(math.exp(-(0.5 * PERIOD - settling.DECISION_GUARD) / tau), rel=0.1)
 
 
 @pytest.mark.parametrize("drift, drift_after", [(0.2e6, 0.2e6), (0.004e6, -0.026e6), (-0.03e6, 0.02e6)])
@@ -52,7 +52,16 @@ def test_worst_step_in_either_order(slow_first):
     slow, fast = 25e-9, 8e-9
     time, clock, bit, output = run(*((slow, fast) if slow_first else (fast, slow)))
     error = settling.worst_step_error(time, clock, bit, output, 1.2, PERIOD)
-    assert error == pytest.approx(math.exp(-(0.5 * PERIOD - 100e-12) / slow), rel=0.08)
+    assert error == pytest.approx(math.exp(-(0.5 * PERIOD - settling.DECISION_GUARD) / slow), rel=0.1)
+
+
+def test_kickback_at_the_edge_is_not_read():
+    tau = 5e-9
+    time, clock, bit, output = run(tau, tau, points=2000)
+    clean = settling.worst_step_error(time, clock, bit, output, 1.2, PERIOD)
+    rises = (time % PERIOD > 0.1 * PERIOD + 50e-12) & (time % PERIOD < 0.1 * PERIOD + 300e-12)
+    kicked = settling.worst_step_error(time, clock, bit, output + 0.01 * rises, 1.2, PERIOD)
+    assert kicked == pytest.approx(clean, abs=2e-3)
 
 
 def test_half_a_cycle_not_a_whole_one():

@@ -211,13 +211,24 @@ C {devices/lab_pin.sym} 1760 -10 0 0 {name=l50 sig_type=std_logic lab=sum2}
 T {feed-forward 2.5 pF, Cff R2 = 2 Ts} 1700 10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1760 220 0 0 {name=CD
 model=cap_cmim
-w=11.82e-6
-l=11.82e-6
+w=10.65e-6
+l=10.65e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1760 190 0 0 {name=l51 sig_type=std_logic lab=dac2}
+C {devices/lab_pin.sym} 1760 190 0 0 {name=l51 sig_type=std_logic lab=direct}
+C {sg13g2_pr/rppd.sym} 2100 220 0 0 {name=RD
+w=0.5e-6
+l=57.4e-6
+model=rppd
+body=vssa
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 2100 190 0 0 {name=l81 sig_type=std_logic lab=dac2}
+C {devices/lab_pin.sym} 2100 250 0 0 {name=l82 sig_type=std_logic lab=direct}
+T {30 kOhm, slows Cd's edge to 5 ns so OTA2 can follow} 2040 270 0 0 0.2 0.2 {layer=4}
 C {devices/lab_pin.sym} 1760 250 0 0 {name=l52 sig_type=std_logic lab=sum2}
-T {0.211 pF, Cd / C2 = 0.0846 for loop delay} 1700 270 0 0 0.2 0.2 {layer=4}
+T {0.172 pF, Cd / C2 = 0.0688 for loop delay} 1700 270 0 0 0.2 0.2 {layer=4}
 C {devices/capa.sym} 2020 -300 0 0 {name=CWS
 m=1
 value=20f}

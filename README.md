@@ -52,7 +52,20 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 
 RESULTS_TABLE
 
-## 4 Use
+## 4 Changes to the planned values
+
+The first-cut values of the plan were kept except for the changes below, each with the run that showed the need.
+
+| Item | Planned | Now | Reason |
+|---|---|---|---|
+| C1 | 8.6 pF, tau1 = 5 Ts | 13.8 pF, tau1 = 8 Ts | out1 and out2 left their ranges at fast_cold with a DC rail (conversion bench) |
+| Cd | 0.275 pF | 0.172 pF | keeps a0 in ratio to a1 and a2 after the change of C1 |
+| Rbal | none | 50 kOhm rppd from vref to out1 | supplies the 2 uA that R2 draws from out1, so OTA1 carries no DC load |
+| comparator bias | a bias current from the bias leaf | none | the StrongARM latch and its logic draw no static current |
+| vref load | 11 uA | 11 to 12.3 uA | Rbal adds 2 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations of the bias leaf and the DAC at the four corners) |
+| OTA2 current | 150 uA budget | 90 uA | enough for 64 to 69 degrees and settling within 3 % |
+
+## 5 Use
 
 The project needs the tools of the machine image: ngspice 45 with the IHP OSDI models, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -65,7 +78,7 @@ make test
 
 `make duty` records the conversion at 45 % and 55 % clock duty. It does not gate.
 
-## 5 Layout of the project
+## 6 Layout of the project
 
 | Path | Contents |
 |---|---|
