@@ -2,6 +2,10 @@
 * loop_fixture.spice    Both integrators held by DC servos
 * ------------------------------------------------------------------------------
 
+* A 1e12 Ohm shunt on every node lets the operating point converge at every
+* corner. It carries under 1 pA, against microamperes in the summing nodes.
+.option rshunt=1e12
+
 .param vrail=0.975 out1_target=0.5 out2_target=0.6 servo_gm=1m
 .param gain_code=32 offset_code=32 bit_level=0
 .csparam vdd={vdd}
@@ -23,18 +27,21 @@ vbit   bit_source 0 {bit_level*vdd}
 rbit   bit_source bit 1k
 vclk   clk_source 0 0
 rclk   clk_source clk 50
-vtg5 tg5 0 {vdd*floor(gain_code/32)}
-vtg4 tg4 0 {vdd*(floor(gain_code/16)-2*floor(gain_code/32))}
-vtg3 tg3 0 {vdd*(floor(gain_code/8)-2*floor(gain_code/16))}
-vtg2 tg2 0 {vdd*(floor(gain_code/4)-2*floor(gain_code/8))}
-vtg1 tg1 0 {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
-vtg0 tg0 0 {vdd*(gain_code-2*floor(gain_code/2))}
-vto5 to5 0 {vdd*floor(offset_code/32)}
-vto4 to4 0 {vdd*(floor(offset_code/16)-2*floor(offset_code/32))}
-vto3 to3 0 {vdd*(floor(offset_code/8)-2*floor(offset_code/16))}
-vto2 to2 0 {vdd*(floor(offset_code/4)-2*floor(offset_code/8))}
-vto1 to1 0 {vdd*(floor(offset_code/2)-2*floor(offset_code/4))}
-vto0 to0 0 {vdd*(offset_code-2*floor(offset_code/2))}
+* trim codes as two swept voltages, one bit per source
+vgain_code gain_code 0 {gain_code}
+voffset_code offset_code 0 {offset_code}
+btg5 tg5 0 v=vdd*(floor((v(gain_code)+0.5)/32)-2*floor((v(gain_code)+0.5)/64))
+btg4 tg4 0 v=vdd*(floor((v(gain_code)+0.5)/16)-2*floor((v(gain_code)+0.5)/32))
+btg3 tg3 0 v=vdd*(floor((v(gain_code)+0.5)/8)-2*floor((v(gain_code)+0.5)/16))
+btg2 tg2 0 v=vdd*(floor((v(gain_code)+0.5)/4)-2*floor((v(gain_code)+0.5)/8))
+btg1 tg1 0 v=vdd*(floor((v(gain_code)+0.5)/2)-2*floor((v(gain_code)+0.5)/4))
+btg0 tg0 0 v=vdd*(floor(v(gain_code)+0.5)-2*floor((v(gain_code)+0.5)/2))
+bto5 to5 0 v=vdd*(floor((v(offset_code)+0.5)/32)-2*floor((v(offset_code)+0.5)/64))
+bto4 to4 0 v=vdd*(floor((v(offset_code)+0.5)/16)-2*floor((v(offset_code)+0.5)/32))
+bto3 to3 0 v=vdd*(floor((v(offset_code)+0.5)/8)-2*floor((v(offset_code)+0.5)/16))
+bto2 to2 0 v=vdd*(floor((v(offset_code)+0.5)/4)-2*floor((v(offset_code)+0.5)/8))
+bto1 to1 0 v=vdd*(floor((v(offset_code)+0.5)/2)-2*floor((v(offset_code)+0.5)/4))
+bto0 to0 0 v=vdd*(floor(v(offset_code)+0.5)-2*floor((v(offset_code)+0.5)/2))
 rtg5 tg5 trim_gain5 1k
 rtg4 tg4 trim_gain4 1k
 rtg3 tg3 trim_gain3 1k
@@ -69,8 +76,8 @@ cbitstream  bitstream 0 20f
 * DC servos
 * Each holds its integrator's output at the target through a pole near 1e-7 Hz,
 * so it sets the operating point and is absent from every AC figure. The current
-* is bounded at 50 uA and the nodes are preset, because an unbounded servo gave
-* operating points with the summing node far outside the supplies.
+* is bounded at 50 uA, because an unbounded servo gave operating points with the
+* summing node far outside the supplies.
 .param servo_limit=50u
 bservo1 error1 0 v=v(out1)-out1_target
 rservo1 error1 filtered1 1meg
@@ -80,4 +87,3 @@ bservo2 error2 0 v=v(out2)-out2_target
 rservo2 error2 filtered2 1meg
 cservo2 filtered2 0 1
 bcurrent2 0 sum2 i=servo_limit*tanh(servo_gm*v(filtered2)/servo_limit)
-.nodeset v(sum1)=0.3 v(sum1_amp)=0.3 v(out1)=0.5 v(sum2)=0.3 v(sum2_amp)=0.3 v(out2)=0.6 v(vcm)=0.3

@@ -13,9 +13,7 @@ let bit0 = 0
 let bit1 = 0
 let current_ua = 0
 alter vrail_source dc = 1.3
-foreach pin 5 4 3 2 1 0
-  alter vtg$pin dc = 0
-end
+alter vgain_code dc = 0
 alter vbit dc = 0
 op
 let bit0 = -1e6 * i(vrail_source)

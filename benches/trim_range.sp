@@ -4,7 +4,7 @@
 
 .include loop_fixture.spice
 
-.param code_step=32
+.param code_step=31
 .csparam code_step={code_step}
 
 vjoin1 sum1_amp sum1 0
@@ -14,64 +14,74 @@ vjoin2 sum2_amp sum2 0
 let level = vdd
 let gm = servo_gm
 let limit = servo_limit
+let step = code_step
+let sweep0 = 0
+let sweep1 = 0
+let codes = 0
+let index = 0
 let code = 0
-let bit_weight = 0
-let bit_value = 0
 let current0 = 0
 let current1 = 0
-let gain_code = 32
-let offset_code = 32
-let step = code_step
 let ota1_input_mv = 0
+let down_step = 0
 shell rm -f trim.dat
 
 * one line per rail level and code pair: vrail gain offset I(bit 0) I(bit 1)
-* The gain code is swept at both rail ends, the offset code at 0.975 V. A code
-* step of 32 takes codes 0, 32 and 63 only.
+* The gain code is swept at both rail ends, the offset code at 0.975 V, each as DC
+* sweeps up and down from mid code, so that every point starts from its
+* neighbour's solution. Mid code converges from scratch where code 0 may not.
+* A code step of 31 takes codes 0, 32 and 63 only.
 foreach rail 0.7 1.25 0.975
   alter vrail_source dc = $rail
-  let code = 0
-  while code < 64
-    let gain_code = code
-    let offset_code = 32
-    if $rail = 0.975
-      let gain_code = 32
-      let offset_code = code
-    end
-    let bit_weight = 32
-    foreach pin 5 4 3 2 1 0
-      let bit_value = level * (floor(gain_code / bit_weight) - 2 * floor(gain_code / (2 * bit_weight)))
-      alter vtg$pin dc = $&bit_value
-      let bit_value = level * (floor(offset_code / bit_weight) - 2 * floor(offset_code / (2 * bit_weight)))
-      alter vto$pin dc = $&bit_value
-      let bit_weight = bit_weight / 2
+  alter vgain_code dc = 32
+  alter voffset_code dc = 32
+  set swept = vgain_code
+  set swept_node = gain_code
+  if $rail = 0.975
+    set swept = voffset_code
+    set swept_node = offset_code
+  end
+  foreach direction 1 -1
+    set last = 63
+    set increment = $&step
+    if $direction < 0
+      set last = 0
+      let down_step = -1
+      if step > 1
+        let down_step = -32
+      end
+      set increment = $&down_step
     end
     alter vbit dc = 0
-    op
-    let current0 = limit * tanh(gm * v(filtered1) / limit)
+    dc $swept 32 $last $increment
+    let sweep0 = limit * tanh(gm * v(filtered1) / limit)
+    let codes = floor(v($swept_node) + 0.5)
     alter vbit dc = $&level
-    op
-    let current1 = limit * tanh(gm * v(filtered1) / limit)
-    echo "$rail $&gain_code $&offset_code $&current0 $&current1" >> trim.dat
-    if code < 63
-      let code = code + step
-      if code > 63
-        let code = 63
-      end
-    else
-      let code = 64
+    dc $swept 32 $last $increment
+    let sweep1 = limit * tanh(gm * v(filtered1) / limit)
+    let index = 0
+    if $direction < 0
+      let index = 1
     end
+    while index < length(sweep0)
+      let code = codes[index]
+      let current0 = sweep0[index]
+      let current1 = sweep1[index]
+      if $rail = 0.975
+        echo "$rail 32 $&code $&current0 $&current1" >> trim.dat
+      else
+        echo "$rail $&code 32 $&current0 $&current1" >> trim.dat
+      end
+      let index = index + 1
+    end
+    alter $swept dc = 32
   end
 end
 
 * OTA1's input error at mid codes, where out1 sits at its mean level
 alter vrail_source dc = 0.975
-foreach pin 5 4 3 2 1 0
-  alter vtg$pin dc = 0
-  alter vto$pin dc = 0
-end
-alter vtg5 dc = $&level
-alter vto5 dc = $&level
+alter vgain_code dc = 32
+alter voffset_code dc = 32
 alter vbit dc = 0
 op
 let ota1_input_mv = 1000 * (v(sum1) - v(vcm))

@@ -57,3 +57,18 @@ The gain chain's switches are wide (240u/0.13u) to hold the chain's ON-resistanc
 ------------------------------------
 
 With tau1 = 5 Ts (C1 = 8.6 pF) and Cd = 0.275 pF, the conversion at fast_cold, where every RC is about 0.81 of nominal, left out1 at 0.345 to 0.660 V and out2 at 0.349 to 0.845 V over the counted cycles, against 0.37 to 0.63 V and 0.38 to 0.82 V. The density still met its row (0.0052 at 0.7 V). A DC rail makes out1 swing further than the -6 dBFS tone on which the first sizing was based. Scaling C1 up and Cd down by one factor keeps the ratios a2 : a1 : a0, and so the noise transfer function, and shrinks both swings by that factor. A factor of 1.3 (C1 = 11.2 pF) still left out1 at 0.363 to 0.638 V and out2 at 0.371 to 0.842 V at fast_cold, because the transistor loop swings further than the behavioural one. The factor is now 1.6: C1 = 13.8 pF (tau1 = 8 Ts) and Cd = 0.172 pF, for which a behavioural loop kept out1 within 0.40 to 0.60 V and out2 within 0.38 to 0.76 V at 0.6 to 1.3 V over the RC range.
+
+1.11 out2 following sum2 at each DAC edge
+------------------------------------------
+
+With dac2 switching in about 100 ps, Cd's charge first lands on sum2 and its parasitics, faster than OTA2 can answer, and out2 follows sum2 through C2 before the OTA pulls it back. At 1.25 V and fast_cold this put out2 35 mV above its range for less than a nanosecond, and the same kick reached out1 through Cff. A 30 kOhm rppd resistor in series with Cd now slows the direct path's edge to about 5 ns, which OTA2 follows. The charge still lands on C2 long before the next decision, and the step error at the decision measured 1.2 to 3.0 % at the four corners.
+
+1.12 Unbounded servo and cold starts in the static benches
+-----------------------------------------------------------
+
+The first trim sweeps solved a fresh operating point for every code with a linear servo current into sum1. Some points converged with the servo delivering 1.2 mA and the summing node far outside the supplies, and others landed a few hundred microvolts off, which showed as chain steps of several hundred LSB. The servo current is now bounded at 50 uA by a tanh, and each rail level is a pair of DC sweeps from mid code up and down, so every point starts from its neighbour's solution. Code 0 did not converge from scratch, while mid code does.
+
+1.13 Operating point at slow_cold
+----------------------------------
+
+With integrator1's trim chains in the loop benches, the operating point of stability_integrator2 failed at slow_cold (singular matrix at nodes between rppd segments, then gmin and source stepping both failed). A .nodeset of the summing nodes made it worse. The loop fixture now sets rshunt = 1e12 Ohm, which carries under 1 pA at any node, and every loop bench converged at all four corners.

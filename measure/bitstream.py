@@ -2,12 +2,9 @@
 # bitstream.py    Bitstream density of a conversion run
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, bench_path, command
 from measure.waveform import check_trace, read_columns, read_values, rising_edges, sample
 
 DENSITY_OFFSET = 0.45
@@ -33,17 +30,13 @@ def density(time, clock, bits, vdd, skip, count):
     return float(numpy.count_nonzero(decided[skip:skip + count])) / count
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    settings = read_values(os.path.join(folder, "conversion.txt"), ["vrail", "vdd", "skip", "count"])
-    time, (clock, bits) = read_columns(os.path.join(folder, "conversion.dat"), 2)
+def main(argv):
+    settings = read_values(bench_path("conversion.txt"), ["vrail", "vdd", "skip", "count"])
+    time, (clock, bits) = read_columns(bench_path("conversion.dat"), 2)
     measured = density(time, clock, bits, settings["vdd"], settings["skip"], settings["count"])
     print(f"density = {measured:.6f}")
     print(f"density_error = {measured - (settings['vrail'] - DENSITY_OFFSET):.6f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"bitstream: {error}")
+    command(main, "bitstream")

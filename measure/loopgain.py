@@ -16,12 +16,10 @@ which holds for a bilateral loop whatever the impedances on either side.
 """
 
 import math
-import os
-import sys
 
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, bench_path, command
 
 
 def loop_gain(v_a, v_b, i_probe):
@@ -89,16 +87,12 @@ def read_runs(path):
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     name = argv[1] if len(argv) > 1 else "loopgain.dat"
-    frequency, v_a, v_b, i_probe = read_runs(os.path.join(folder, name))
+    frequency, v_a, v_b, i_probe = read_runs(bench_path(name))
     crossover, margin = worst_margin(frequency, loop_gain(v_a, v_b, i_probe))
     print(f"crossover_mhz = {crossover / 1e6:.6g}")
     print(f"phase_margin_deg = {margin:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        sys.exit(f"loopgain: {error}")
+    command(main, "loopgain")

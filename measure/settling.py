@@ -2,12 +2,9 @@
 # settling.py    Direct-path step of integrator2 at the next edge
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, bench_path, command
 from measure.waveform import falling_edges, read_columns, read_values, rising_edges, sample
 
 # The comparator's kickback starts with the clock edge, so out2 is read this long before it.
@@ -53,15 +50,11 @@ def worst_step_error(time, clock, bit, output, vdd, period):
     return max(errors)
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    settings = read_values(os.path.join(folder, "settling.txt"), ["vdd", "period"])
-    time, (clock, bit, output) = read_columns(os.path.join(folder, "settling.dat"), 3)
+def main(argv):
+    settings = read_values(bench_path("settling.txt"), ["vdd", "period"])
+    time, (clock, bit, output) = read_columns(bench_path("settling.dat"), 3)
     print(f"out2_step_error_pct = {100 * worst_step_error(time, clock, bit, output, settings['vdd'], settings['period']):.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"settling: {error}")
+    command(main, "settling")

@@ -18,12 +18,10 @@ Vrail and in 1 / Rin, which lets three gain codes stand for the whole chain once
 its steps are shown uniform by the full sweep.
 """
 
-import os
-import sys
 
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, bench_path, command
 
 CODES = 64
 MID_CODE = 32
@@ -151,13 +149,10 @@ FIGURES = {
 def main(argv):
     if len(argv) != 2 or argv[1] not in FIGURES:
         raise MeasurementError(f"usage: trim.py {'|'.join(FIGURES)}")
-    sample = Sample(read_points(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.dat")))
+    sample = Sample(read_points(bench_path("trim.dat")))
     for name in FIGURES[argv[1]]:
         print(f"{name} = {getattr(sample, name)():.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except MeasurementError as error:
-        sys.exit(f"trim: {error}")
+    command(main, "trim")

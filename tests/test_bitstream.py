@@ -69,7 +69,7 @@ def test_nan_fails():
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        bitstream.main()
+        bitstream.main([])
 
 
 def test_garbled_settings_fail(tmp_path, monkeypatch):
@@ -78,7 +78,7 @@ def test_garbled_settings_fail(tmp_path, monkeypatch):
     numpy.savetxt(tmp_path / "conversion.dat", numpy.column_stack([time, clock, time, bits]))
     (tmp_path / "conversion.txt").write_text("vrail 1.0\nvdd\nskip 32\ncount 384\n")
     with pytest.raises(MeasurementError):
-        bitstream.main()
+        bitstream.main([])
 
 
 def test_main_prints_error_against_nominal(tmp_path, monkeypatch, capsys):
@@ -87,7 +87,7 @@ def test_main_prints_error_against_nominal(tmp_path, monkeypatch, capsys):
     time, clock, bits = clocked_run(pattern)
     numpy.savetxt(tmp_path / "conversion.dat", numpy.column_stack([time, clock, time, bits]))
     (tmp_path / "conversion.txt").write_text("vrail 1.25\nvdd 1.2\nskip 32\ncount 384\n")
-    bitstream.main()
+    bitstream.main([])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["density"]) == pytest.approx(0.75, abs=1e-6)
     assert float(printed["density_error"]) == pytest.approx(0.75 - 0.8, abs=1e-6)

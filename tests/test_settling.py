@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from measure import MeasurementError, settling
-from waveforms import PERIOD, clocked_run, piecewise
+from waveforms import PERIOD, clocked_run
 
 
 def stepped_output(time, steps, drift=0.02e6, drift_after=None):
@@ -87,7 +87,7 @@ def test_flat_output_fails():
 def test_missing_files_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        settling.main()
+        settling.main([])
 
 
 def test_garbled_data_fails(tmp_path, monkeypatch):
@@ -95,4 +95,4 @@ def test_garbled_data_fails(tmp_path, monkeypatch):
     (tmp_path / "settling.txt").write_text("vdd 1.2\nperiod 125e-9\n")
     (tmp_path / "settling.dat").write_text("0 0 0 0 0 0\n1 1 1 1 1\n")
     with pytest.raises(MeasurementError):
-        settling.main()
+        settling.main([])

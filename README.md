@@ -50,7 +50,31 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (the xschem netlists, with junction areas and estimated wire loads), simulated in ngspice by `signoff sim signoff/railmeter.toml BENCH --corner CORNER` on the same decks and corners that `signoff run` uses in CI. The bench of each row is named in its first column. The trim rows are the worst of 30 fixed-seed mismatch samples at typical. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
+
+| Row (bench) | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | +0.0026 / -0.0005 / -0.0005 | -0.0026 / -0.0005 / -0.0005 | -0.0026 / -0.0005 / -0.0005 | +0.0078 / +0.0073 / +0.0073 |
+| Analog supply current at 1.0 V (conversion) | 1.0 mA at typical | 0.231 mA | 0.230 mA | 0.226 mA | 0.235 mA |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.426 to 0.570 V | 0.454 to 0.553 V | 0.455 to 0.545 V | 0.380 to 0.612 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.507 to 0.701 V | 0.528 to 0.667 V | 0.530 to 0.674 V | 0.419 to 0.855 V, missed |
+| OTA1 phase margin, crossover (stability_integrator1) | 55 degrees | 68.2, 7.5 MHz | 69.6, 6.2 MHz | 67.4, 7.9 MHz | 67.9, 8.0 MHz |
+| OTA2 phase margin, crossover (stability_integrator2) | 55 degrees | 67.3, 27 MHz | 68.3, 21 MHz | 70.3, 27 MHz | 65.1, 32 MHz |
+| Direct-path step missing at the decision (settling_integrator2) | 5 % | 2.0 % | 1.6 % | 1.2 % | 3.0 % |
+| Rail current at 1.3 V, gain code 000000 (rail_load) | 10 uA, stretch | 8.68 uA | 7.78 uA | 7.93 uA | 9.67 uA |
+| Largest gain / offset chain step (trim_steps) | 1.5 LSB | 1.007 / 1.006 | 1.004 / 1.002 | 1.004 / 1.001 | 1.030 / 1.028 |
+| OTA1 input error at mean out1 (trim_steps) | +-1 mV | 0.33 mV | 0.30 mV | 0.19 mV | 0.39 mV |
+
+The trim rows at typical, over 30 samples, gave the figures below (bench trim_range).
+
+| Row | Limit | Worst of 30 samples | Range |
+|---|---|---|---|
+| Gain error before trim | +-4 % | 0.43 % | -0.12 to 0.43 % |
+| Offset error at 0.975 V before trim | +-15 mV | -4.46 mV | -4.46 to 3.75 mV |
+| Gain reach, each direction | 4 % at least | 4.69 % | 4.69 to 4.75 % |
+| Offset reach after the best gain code | 15 mV at least | 39.3 mV | 39.3 to 42.7 mV |
+
+The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the drawn integrator1 and the planted faults still to come. out2's highest value at fast_cold and 1.25 V is the one transistor row missed so far. It stands in `signoff/pending` with its attempts.
 
 ## 4 Changes to the planned values
 
