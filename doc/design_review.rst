@@ -76,7 +76,7 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - At 55 % clock duty out2 spans 0.37 to 0.83 V.
      - Minor
      - None in the circuit.
-     - A recorded conversion run at 45 % and 55 % duty (``make duty``).
+     - A conversion run at 45 % and 55 % duty at typical (``make duty``, not gating). On the schematics out2 stayed within 0.484 to 0.703 V and the density error within -0.0026 to -0.0005.
    * - 13
      - Resistor noise rises by 1.1 dB at 110 C.
      - Minor

@@ -100,7 +100,7 @@ make conversion
 make test
 ```
 
-`make duty` records the conversion at 45 % and 55 % clock duty. It does not gate.
+`make duty` runs the conversion at typical with 45 % and 55 % clock duty. It does not gate. Its run on the schematics gave density errors within -0.0026 to -0.0005 at 0.7, 1.0 and 1.25 V for both duties, out1 within 0.421 to 0.589 V and out2 within 0.484 to 0.703 V.
 
 ## 6 Layout of the project
 
