@@ -74,7 +74,7 @@ The trim rows at typical, over 30 samples, gave the figures below (bench trim_ra
 | Gain reach, each direction | 4 % at least | 4.69 % | 4.69 to 4.75 % |
 | Offset reach after the best gain code | 15 mV at least | 39.3 mV | 39.3 to 42.7 mV |
 
-The whole CI (`.ci/run` on a clean clone, which runs the measurements' tests and `signoff run` on the configuration) took 12 minutes on 8 cores, 75 CPU minutes, and its `signoff run` gave the same worst figure for every row as the table above.
+The whole CI (`.ci/run` on a clean clone, which runs the measurements' tests and `signoff run` on the configuration) took 12 minutes on 8 cores (73 to 75 CPU minutes in two runs), and its `signoff run` gave the same worst figure for every row as the table above.
 
 The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the drawn integrator1 and the planted faults still to come. out2's highest value at fast_cold and 1.25 V is the one transistor row missed so far. It stands in `signoff/pending` with its attempts.
 
