@@ -1,4 +1,7 @@
+* ------------------------------------------------------------------------------
 * tian_loop.sp    Two-pole loop of known gain for the probe
+* ------------------------------------------------------------------------------
+
 * forward side: node b loaded by rb, sensed by a two-pole amplifier
 rb   b 0 10k
 g1   0 p1 b 0 1m
