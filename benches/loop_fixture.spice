@@ -30,18 +30,19 @@ rclk   clk_source clk 50
 * trim codes as two swept voltages, one bit per source
 vgain_code gain_code 0 {gain_code}
 voffset_code offset_code 0 {offset_code}
-btg5 tg5 0 v=vdd*(floor((v(gain_code)+0.5)/32)-2*floor((v(gain_code)+0.5)/64))
-btg4 tg4 0 v=vdd*(floor((v(gain_code)+0.5)/16)-2*floor((v(gain_code)+0.5)/32))
-btg3 tg3 0 v=vdd*(floor((v(gain_code)+0.5)/8)-2*floor((v(gain_code)+0.5)/16))
-btg2 tg2 0 v=vdd*(floor((v(gain_code)+0.5)/4)-2*floor((v(gain_code)+0.5)/8))
-btg1 tg1 0 v=vdd*(floor((v(gain_code)+0.5)/2)-2*floor((v(gain_code)+0.5)/4))
-btg0 tg0 0 v=vdd*(floor(v(gain_code)+0.5)-2*floor((v(gain_code)+0.5)/2))
-bto5 to5 0 v=vdd*(floor((v(offset_code)+0.5)/32)-2*floor((v(offset_code)+0.5)/64))
-bto4 to4 0 v=vdd*(floor((v(offset_code)+0.5)/16)-2*floor((v(offset_code)+0.5)/32))
-bto3 to3 0 v=vdd*(floor((v(offset_code)+0.5)/8)-2*floor((v(offset_code)+0.5)/16))
-bto2 to2 0 v=vdd*(floor((v(offset_code)+0.5)/4)-2*floor((v(offset_code)+0.5)/8))
-bto1 to1 0 v=vdd*(floor((v(offset_code)+0.5)/2)-2*floor((v(offset_code)+0.5)/4))
-bto0 to0 0 v=vdd*(floor(v(offset_code)+0.5)-2*floor((v(offset_code)+0.5)/2))
+.func trim_bit(code, weight) {vdd*(floor((code+0.5)/weight)-2*floor((code+0.5)/(2*weight)))}
+btg5 tg5 0 v=trim_bit(v(gain_code), 32)
+btg4 tg4 0 v=trim_bit(v(gain_code), 16)
+btg3 tg3 0 v=trim_bit(v(gain_code), 8)
+btg2 tg2 0 v=trim_bit(v(gain_code), 4)
+btg1 tg1 0 v=trim_bit(v(gain_code), 2)
+btg0 tg0 0 v=trim_bit(v(gain_code), 1)
+bto5 to5 0 v=trim_bit(v(offset_code), 32)
+bto4 to4 0 v=trim_bit(v(offset_code), 16)
+bto3 to3 0 v=trim_bit(v(offset_code), 8)
+bto2 to2 0 v=trim_bit(v(offset_code), 4)
+bto1 to1 0 v=trim_bit(v(offset_code), 2)
+bto0 to0 0 v=trim_bit(v(offset_code), 1)
 rtg5 tg5 trim_gain5 1k
 rtg4 tg4 trim_gain4 1k
 rtg3 tg3 trim_gain3 1k

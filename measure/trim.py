@@ -18,7 +18,6 @@ Vrail and in 1 / Rin, which lets three gain codes stand for the whole chain once
 its steps are shown uniform by the full sweep.
 """
 
-
 import numpy
 
 from measure import MeasurementError, bench_path, command
