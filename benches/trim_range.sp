@@ -23,6 +23,7 @@ let code = 0
 let current0 = 0
 let current1 = 0
 let ota1_input_mv = 0
+let ota2_input_mv = 0
 let down_step = 0
 shell rm -f trim.dat
 
@@ -78,13 +79,15 @@ foreach rail 0.7 1.25 0.975
   end
 end
 
-* OTA1's input error at mid codes, where out1 sits at its mean level
+* OTA input errors at mid codes, with out1 and out2 at their mean levels
 alter vrail_source dc = 0.975
 alter vgain_code dc = 32
 alter voffset_code dc = 32
 alter vbit dc = 0
 op
 let ota1_input_mv = 1000 * (v(sum1) - v(vcm))
+let ota2_input_mv = 1000 * (v(sum2) - v(vcm))
 echo "ota1_input_mv = $&ota1_input_mv"
+echo "ota2_input_mv = $&ota2_input_mv"
 .endc
 .end

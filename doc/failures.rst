@@ -48,10 +48,46 @@ The first settling measurement took the settled value two cycles after the step 
 
 A deck with both a .tran line and a run command in its control section ran the transient twice in batch mode, and the second pass failed a measure that the first had made. The conversion and settling decks now start the transient from the control section only.
 
-1.9 Gate current of the gain trim switches (open)
---------------------------------------------------
+1.9 Gate current of the gain trim switches
+-------------------------------------------
 
-The gain chain's switches are wide (240u/0.13u) to hold the chain's ON-resistance drift within 40 Ohm. Six of them are on at every code, with their channels near 0.3 V and their gates at vdda, and their gate tunnelling current enters sum1: 8.8 nA at 27 C and 1.2 V, 28 nA at 110 C and 1.32 V in the block simulation of the first cut, which is 1.1 to 3.4 mV rail-referred. Trim removes the part at 27 C and 1.2 V, and what moves with temperature and supply is a drift term of the after-trim budget. The block's own drift run at typical (0 to 110 C, 1.08 to 1.32 V, rail at 1.0 V) moved the error by -0.80 to +1.24 mV in all. The figure will be weighed in the after-trim row once the model exists. If it breaks that budget, the fix is a chain with fewer switches on at a time, for example two tapped strings of eight with one switch on in each.
+The gain chain's switches are wide (240u/0.13u) to hold the chain's ON-resistance drift within 40 Ohm. Six of them are on at every code, with their channels near 0.3 V, and with their gates at vdda their tunnelling current entered sum1. A static charge balance at the ff process (trim_range at fast_cold with temperature and supply moved) put the offset at 0.975 V at 1.77, 3.69 and 7.86 mV at 1.08, 1.2 and 1.32 V and 27 C, and at 10.06 mV at 110 C and 1.32 V, which leaves -3.1 to +6.4 mV after a trim at 27 C and 1.2 V. Operating points of the same fixture split the current into sum1 by device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source (nA into sum1, ff process)
+     - 27 C, 1.2 V, before
+     - 110 C, 1.32 V, before
+     - 27 C, 1.2 V, after
+     - 110 C, 1.32 V, after
+   * - Each ON gain switch
+     - 6.29
+     - 19.73
+     - 0.94
+     - 1.43
+   * - Six OFF gain switches
+     - -0.20
+     - -0.40
+     - -0.20
+     - -0.40
+   * - OTA1's input device
+     - -0.30
+     - -0.35
+     - -0.30
+     - -0.35
+   * - Junctions at the chain
+     - 0.00
+     - -0.43
+     - 0.00
+     - -0.43
+   * - Total
+     - 37.3
+     - 117.3
+     - 5.2
+     - 7.5
+
+Narrower switches alone could not meet both limits, because the best width still left about 0.55 mV of drift for each switch. The gain chain's gate drivers now run from gate_level, vref + 0.35 V (0.93 to 1.02 V over the corners), set by a PMOS copy of OTA1's bias current (MPG, about 2.5 uA) into a 140 kOhm rppd to vref (RGL). The gate current no longer follows vdda, and with 240u switches its drift over 0 to 110 C and 1.08 to 1.32 V is 0.41 mV rail-referred at the ff process (0.10 mV at tt, 0.05 mV at ss). The gain chain's summed ON resistance drifts 8.5, 17.7 and 30.4 Ohm at ff, tt and ss, within 40 Ohm. OTA1's 400u/1.2u input pair draws only -0.3 nA and its noise (12.95 nV/rtHz at 31.25 kHz and 27 C from .noise) is within the 15 nV/rtHz budget, so it keeps its size. RGL returns 2.4 to 2.9 uA into vref, which lowers the vref pin's load to about 9 uA.
 
 1.10 Integrator swings at fast_cold
 ------------------------------------
@@ -72,3 +108,44 @@ The first trim sweeps solved a fresh operating point for every code with a linea
 ----------------------------------
 
 With integrator1's trim chains in the loop benches, the operating point of stability_integrator2 failed at slow_cold (singular matrix at nodes between rppd segments, then gmin and source stepping both failed). A .nodeset of the summing nodes made it worse. The loop fixture now sets rshunt = 1e12 Ohm, which carries under 1 pA at any node, and every loop bench converged at all four corners.
+
+1.14 Integrator delay from the feed-through zero
+-------------------------------------------------
+
+The behavioural loop reproduced the first cut's burst mode only with about 0.2 Ts of delay beyond the DAC's half cycle. The bench integrator_delay, which drives the DAC with bench edges at the falling clock edge and fits lines to out1 before and after each edge, measured 0.20 to 0.33 Ts from the edge to the change of out1's slope at the four corners, and 0.05 to 0.09 Ts to half of out2's step. Most of it is not OTA1's bandwidth but the right-half-plane zero of a single-stage OTA integrator: C1 feeds each DAC step straight through to out1, and the delay is about (C1 + Csum1)(C1 + Cout1) / (gm1 C1), 22 of the 30 ns at typical. Raising OTA1's crossover to 11 MHz with a wider mirror saved only 1.5 ns and took its noise to 15.1 nV/rtHz. A 2 kOhm rppd (RZ, about 2 / gm1) in series with C1 cancels the zero at no current. The delay to out1 is now -0.023 to +0.055 Ts, and OTA1's phase margin 59 to 64 degrees.
+
+1.15 Bit edge ahead of the clock in the delay bench
+----------------------------------------------------
+
+The first integrator_delay deck started the bit's edge 100 ps before the clock's fall, so the delay read short by that much. The bit now starts at the clock's mid-fall, and the measurement refuses a bit edge that does not follow a falling clock edge within 0.05 Ts.
+
+1.16 OTA1's systematic offset drift (open)
+-------------------------------------------
+
+With the gate current of item 1.9 removed, the static run at the ff process still moves the offset at 0.975 V by 2.8 mV over 0 to 110 C and 1.08 to 1.32 V (+0.39 mV at 0 C and 1.08 V to -2.41 mV at 110 C and 1.32 V). OTA1's input error at its operating point (ota1_input_mv) moves from 0.29 to 0.66 mV, about 1.8 mV at the rail, because the mirror node x sits at vdda less a Vsg while out1 sits at 0.5 V, and the fold devices' output conductance turns that difference into current. Longer cascodes (MN3 and MN4 at 4 um) and a higher fold node moved it little (0.37 to 0.29 mV of span). The row static_error_after_trim (bench trim_drift) is met at every locked corner, but the term is above the 0.7 mV that the after-trim budget gives OTA1's offset drift, and it will be weighed by accuracy_after_trim once the model exists.
+
+1.17 Kickback read as comparator offset
+----------------------------------------
+
+The first comparator bench fed out2 through 1 kOhm with only 30 fF on the node, and read a threshold 32.9 mV above vref at typical. During evaluation the input device's gate-drain capacitance draws about 24 uA from out2, which drops that much across a resistive source. At the comparator's edges OTA2's output is C2 in series with Cff and sum2's load, about 1.3 pF, and with that capacitance on the node the offset read -0.48 mV. The bench now loads out2 with 1.33 pF, and fed through 10 Ohm the comparator alone read -0.98 mV.
+
+1.18 Comparator sample stopped at the threshold
+------------------------------------------------
+
+One of 30 mismatch samples of the comparator bench stopped with a timestep too small at the clock edge where out2 sat at the threshold. A 1e12 Ohm shunt on every node, as in the loop fixture, lets every sample finish.
+
+
+1.19 rppd without EXTBlock in the drawn integrator1
+----------------------------------------------------
+
+Magic writes no EXTBlock layer (111/0) over rppd, so the kit's extraction found no resistors in integrator1 and LVS failed. layout/extblock.py grows each resistor body (poly under the resistor marker) by 0.18 um into 111/0 in the GDS that Magic writes, and `make layout` runs it after the script.
+
+1.20 Slips met while drawing integrator1
+-----------------------------------------
+
+Magic refused to place a generator cell on an exact copy of itself, which happened where equal devices of two rows first landed at the same spot, so each row is placed at its own height and then moved. Taking the centre of a snapped label box as a finger's position put 0.005 um into the finger pitch, which added up to 0.05 um along a row, so stubs now start from the label's own point. The generators already put Via1 on every gate contact, and extra gate vias broke V1.a and V1.c. Metal2 stubs from above and below crossed where switch strips faced resistor heads in one channel, so those nets are ordered and the trim segments have their own channel. The ring corners needed Metal1 over the full ring width (M1.c1), and substrate taps are placed at least every two devices (LU.a, LU.b). A layout left with floating Metal2 pieces took ext2spice over 15 minutes, against about 10 s for a clean one.
+
+1.21 integrator1's core area (open)
+------------------------------------
+
+The drawn core is 185.5 x 196.7 um (36,507 um2, `signoff run signoff/integrator1.toml`), against an aim of 180 x 150 um. The fold devices MN1 and MN2 (12 um channels in rows 157 um wide) and about 90 um of height in wiring channels take most of the excess.

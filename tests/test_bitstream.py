@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from measure import MeasurementError, bitstream
-from waveforms import PERIOD, clocked_run
+from waveforms import EDGE, PERIOD, clocked_run
 
 
 def pattern_of(density, length, seed=7):
@@ -14,6 +14,34 @@ def pattern_of(density, length, seed=7):
     pattern = numpy.array([1] * ones + [0] * (length - ones))
     numpy.random.default_rng(seed).shuffle(pattern)
     return list(pattern)
+
+
+SETTINGS = "vrail 1.25\nvdd 1.2\nskip 32\ncount 384\nvref 0.6\nperiod 125e-9\n"
+
+
+# Falling edges cross mid-level EDGE / 2 after they start, on a point of this grid, so
+# that out1's corners are points of the trace.
+FINE = 1250
+
+
+def integrator_output(pattern, true_density, tau1_periods=8.0, vref=0.6, time=None, lag=0.0):
+    """out1 of a first integrator whose input balances at `true_density`: each pulse of bit n,
+    between the falling edges around the rising edge that samples it, moves out1 by
+    (bit - true_density) vref / tau1 per second, a share `lag` of it one pulse later."""
+    if time is None:
+        time = clocked_run(pattern, points=FINE)[0]
+    corners_time = [0.0] + [(n + 0.6) * PERIOD + EDGE / 2 for n in range(len(pattern))] + [time[-1]]
+    own = [(bit - true_density) * vref / (tau1_periods * PERIOD) for bit in pattern]
+    slopes = [0.0] + [(1 - lag) * now + lag * earlier for now, earlier in zip(own, [own[0]] + own[:-1])]
+    levels = [0.5, 0.5]
+    for slope, start, end in zip(slopes[1:], corners_time[1:-1], corners_time[2:]):
+        levels.append(levels[-1] + slope * (end - start))
+    return numpy.interp(time, corners_time, levels)
+
+
+def write_run(folder, time, clock, bits, out1, settings):
+    numpy.savetxt(folder / "modulator.dat", numpy.column_stack([time, clock, time, bits, time, out1]))
+    (folder / "modulator.txt").write_text(settings)
 
 
 # Known answers
@@ -75,8 +103,8 @@ def test_missing_files_fail(tmp_path, monkeypatch):
 def test_garbled_settings_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     time, clock, bits = clocked_run([1] * 420)
-    numpy.savetxt(tmp_path / "conversion.dat", numpy.column_stack([time, clock, time, bits]))
-    (tmp_path / "conversion.txt").write_text("vrail 1.0\nvdd\nskip 32\ncount 384\n")
+    out1 = integrator_output(pattern_of(0.5, 420), 0.5, time=time)
+    write_run(tmp_path, time, clock, bits, out1, "vrail 1.0\nvdd\nskip 32\ncount 384\nvref 0.6\nperiod 125e-9\n")
     with pytest.raises(MeasurementError):
         bitstream.main([])
 
@@ -84,10 +112,89 @@ def test_garbled_settings_fail(tmp_path, monkeypatch):
 def test_main_prints_error_against_nominal(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     pattern = [0] * 31 + pattern_of(0.75, 384) + [0] * 3
-    time, clock, bits = clocked_run(pattern)
-    numpy.savetxt(tmp_path / "conversion.dat", numpy.column_stack([time, clock, time, bits]))
-    (tmp_path / "conversion.txt").write_text("vrail 1.25\nvdd 1.2\nskip 32\ncount 384\n")
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    out1 = integrator_output(pattern, 0.75)
+    write_run(tmp_path, time, clock, bits, out1, SETTINGS)
     bitstream.main([])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(printed["density"]) == pytest.approx(0.75, abs=1e-6)
     assert float(printed["density_error"]) == pytest.approx(0.75 - 0.8, abs=1e-6)
+    assert float(printed["balance_density"]) == pytest.approx(0.75, abs=1e-6)
+    assert float(printed["tau1_ts"]) == pytest.approx(8.0, rel=1e-6)
+
+
+# Charge-balance density
+def test_balance_corrects_the_window():
+    pattern = [0] * 31 + [1] * 6 + pattern_of(0.3, 378) + [0] * 5
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    out1 = integrator_output(pattern, 0.3)
+    plain = bitstream.density(time, clock, bits, 1.2, 32, 384)
+    corrected, step = bitstream.balance_density(time, clock, bits, out1, 1.2, 32, 384)
+    assert abs(plain - 0.3) > 0.005
+    assert corrected == pytest.approx(0.3, abs=1e-6)
+    assert step == pytest.approx(0.6 / (8 * PERIOD), rel=1e-6)
+
+
+def test_lag_does_not_bias_the_step():
+    pattern = [0] * 31 + pattern_of(0.8, 389, seed=3)
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    corrected, step = bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.79, lag=0.3), 1.2, 32, 384)
+    assert step == pytest.approx(0.6 / (8 * PERIOD), rel=1e-6)
+    assert corrected == pytest.approx(0.79, abs=0.003)
+
+
+def test_alternating_bits_fail():
+    pattern = [1, 0] * 210
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    with pytest.raises(MeasurementError):
+        bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.5), 1.2, 32, 384)
+
+
+def test_slope_step_scales_with_tau1():
+    pattern = [1] * 31 + pattern_of(0.6, 384) + [0] * 5
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    _, slow = bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.6, 16.0), 1.2, 32, 384)
+    _, fast = bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.6, 8.0), 1.2, 32, 384)
+    assert fast / slow == pytest.approx(2.0, rel=1e-6)
+
+
+def test_out1_read_at_falling_edges():
+    # a rising-edge read would leave half a pulse in flight at each end of the window
+    pattern = [0] * 31 + [1] + pattern_of(0.5, 382) + [1] + [0] * 5
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    corrected, _ = bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.47), 1.2, 32, 384)
+    assert corrected == pytest.approx(0.47, abs=1e-6)
+
+
+def test_inverted_out1_fails():
+    pattern = [0] * 31 + pattern_of(0.4, 384) + [0] * 5
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    out1 = 1.0 - integrator_output(pattern, 0.4)
+    with pytest.raises(MeasurementError):
+        bitstream.balance_density(time, clock, bits, out1, 1.2, 32, 384)
+
+
+def test_constant_bits_fail():
+    pattern = [1] * 420
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    with pytest.raises(MeasurementError):
+        bitstream.balance_density(time, clock, bits, integrator_output(pattern, 0.9), 1.2, 32, 384)
+
+
+def test_missing_out1_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, clock, bits = clocked_run([1, 0] * 210)
+    numpy.savetxt(tmp_path / "modulator.dat", numpy.column_stack([time, clock, time, bits]))
+    (tmp_path / "modulator.txt").write_text(SETTINGS)
+    with pytest.raises(MeasurementError):
+        bitstream.main([])
+
+
+# Longest runs
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_runs_in_both_orders(order):
+    counted = ([1] * 3 + [0] + [1] * 7 + [0] * 2 + [1] * 2 + [0] * 5) * 20
+    counted = counted[:384][::order]
+    pattern = [0] * 31 + counted + [1] * 5
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    assert bitstream.longest_runs(time, clock, bits, 1.2, 32, 384) == (7, 5)

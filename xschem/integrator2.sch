@@ -202,23 +202,23 @@ C {devices/lab_pin.sym} 1760 -270 0 0 {name=l48 sig_type=std_logic lab=sum2}
 T {C2 2.5 pF, out2 within 0.38 to 0.82 V} 1700 -250 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1760 -40 0 0 {name=CFF
 model=cap_cmim
-w=40.8e-6
-l=40.8e-6
+w=48.25e-6
+l=48.25e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 -70 0 0 {name=l49 sig_type=std_logic lab=out1}
 C {devices/lab_pin.sym} 1760 -10 0 0 {name=l50 sig_type=std_logic lab=sum2}
-T {feed-forward 2.5 pF, Cff R2 = 2 Ts} 1700 10 0 0 0.2 0.2 {layer=4}
+T {feed-forward 3.5 pF, Cff R2 = 2.8 Ts for a1 (loop sweep, model)} 1700 10 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1760 220 0 0 {name=CD
 model=cap_cmim
-w=10.65e-6
-l=10.65e-6
+w=13.24e-6
+l=13.24e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 190 0 0 {name=l51 sig_type=std_logic lab=direct}
 C {sg13g2_pr/rppd.sym} 2100 220 0 0 {name=RD
 w=0.5e-6
-l=57.4e-6
+l=37.1e-6
 model=rppd
 body=vssa
 spiceprefix=X
@@ -226,9 +226,9 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2100 190 0 0 {name=l81 sig_type=std_logic lab=dac2}
 C {devices/lab_pin.sym} 2100 250 0 0 {name=l82 sig_type=std_logic lab=direct}
-T {30 kOhm, slows Cd's edge to 5 ns so OTA2 can follow} 2040 270 0 0 0.2 0.2 {layer=4}
+T {19 kOhm, slows Cd's edge to 5 ns so OTA2 can follow} 2040 270 0 0 0.2 0.2 {layer=4}
 C {devices/lab_pin.sym} 1760 250 0 0 {name=l52 sig_type=std_logic lab=sum2}
-T {0.172 pF, Cd / C2 = 0.0688 for loop delay} 1700 270 0 0 0.2 0.2 {layer=4}
+T {0.265 pF, a0 = 1.7 a2 at tau1 = 8 Ts (loop sweep, model)} 1700 270 0 0 0.2 0.2 {layer=4}
 C {devices/capa.sym} 2020 -300 0 0 {name=CWS
 m=1
 value=20f}
