@@ -87,3 +87,54 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - Serious
      - Rbal (50 kOhm rppd from vref to out1) supplies the 2 uA, so OTA1 carries no DC load. trim_range runs with integrator2 and Rbal connected. In the loop fixture (rail at 1.3 V, gain code 0), OTA1's input error measured -2.15 mV at typical and -2.46 mV at slow_hot with Rbal taken out, 1.5 mV of drift at the rail, and 0.15 and 0.12 mV with it.
      - The row ``ota1_dc_load`` (bench ``trim_range``) at every corner. The model's offset parameters will come from the same configuration.
+
+=================================================
+2 Second round: the first cut and the revised loop
+=================================================
+
+The first transistor circuit was read and run at its corners and at the ends of the rail range, and the revision of the loop went to a reviewer who saw only the specification and the plan. The table below keeps the findings in the order of that round, with the fix taken and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - Near the ends of the range the loop fell into a burst mode: at fast_cold and 1.25 V runs of up to 13 ones broken by pairs of zeros, with out2 at 0.855 V (0.972 V at 1.3 V), and runs of 13 at typical and 1.3 V.
+     - Serious
+     - The loop was set again from measured delays. RZ in integrator1 removes most of the delay (item 2.2), and a behavioural sweep chose a2 : a1 : a0 = 1 : 2.8 : 1.7 at tau1 = 8 Ts (Cff = 3.5 pF, Cd = 0.265 pF, RD = 19 kOhm, C1 and C2 unchanged). The schematic loop at fast_cold and 1.25 V then gave out2 up to 0.762 V and runs of at most 6 ones.
+     - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` (bench ``conversion``, 0.7 and 1.25 V) and ``out1_low_ends`` to ``out2_high_ends`` (bench ``swing``, 0.6 and 1.3 V), at every corner with integrator1 extracted.
+   * - 2.2
+     - A behavioural loop matched the transistors only with about 0.2 Ts of delay beyond the DAC's half cycle, which cost 8 to 10 dB of SQNR at the fast RC corner.
+     - Serious
+     - The bench ``integrator_delay`` measured 0.20 to 0.33 Ts to out1's change of slope. Its cause is the feed-through zero of the single-stage integrator rather than OTA1's bandwidth, and a 2 kOhm RZ in series with C1 brought it to -0.023 to +0.055 Ts. The behavioural loop carries the measured lag and both OTAs' poles.
+     - The row ``out1_delay`` (within 0.1 Ts, bench ``integrator_delay``) at every corner, and ``out2_delay`` as a printed stretch row. ``model_agreement`` needs the model, which is not built yet.
+   * - 2.3
+     - With 0.7 Ts of DAC delay the behavioural loop settled into several steady cycles for one input, with out2 peaks from 0.75 to 1.08 V.
+     - Serious
+     - The sweep (``make loop-sweep``) runs every point from 16 start states over 2,000 cycles after 1,000 of settling. No ratio set tried has a single steady cycle at every point. With the chosen set, three densities at RC 0.81 (0.26, 0.50 and 0.58) keep up to three idle patterns, which differ by 46 mV in out1's peak and 40 mV in out2's, against 0.16 to 0.27 V for the first cut, and they stay at least 40 mV inside the worst peaks. The rule of a single steady cycle is not met.
+     - The sweep's record (``build/loop_sweep.txt``, 774 s of CPU) and the swing rows.
+   * - 2.4
+     - At the ff process the static offset at 0.975 V moved from 1.77 to 10.06 mV with supply and temperature, which leaves -3.1 to +6.4 mV after a trim at 27 C and 1.2 V.
+     - Serious
+     - The ON gain switches' gate current was 37 nA at 27 C and 1.2 V and 117 nA at 110 C and 1.32 V. Their drivers now run from a level of vref + 0.35 V, which brings the total into sum1 to 5.2 and 7.5 nA and the leakage drift to 0.41 mV rail-referred. OTA1's own offset drift, about 1.8 mV at the rail at the ff process, remains (design failure 1.16).
+     - The row ``static_error_after_trim`` (bench ``trim_drift``, within 3 mV) at every corner. ``accuracy_after_trim`` needs the model, which is not built yet.
+   * - 2.5
+     - Over 96 cycles one count is 0.0104 of density, a rising-edge read of out1 leaves half a DAC pulse in flight at each end, and converting with the nominal tau1 misreads out1's change.
+     - Serious
+     - The charge-balance density reads out1 at the falling edges and converts its change with the slope step fitted in the same run, against each pulse's bit and the two before it, because OTA1's lag carries part of each pulse into the next cycles.
+     - The tests of ``measure/bitstream.py`` (known answer, lag, factor of 2 in tau1, inverted out1, alternating bits, missing column), and ``balance_density_error`` printed by ``conversion`` and ``swing``. ``model_agreement`` needs the model, which is not built yet.
+   * - 2.6
+     - Raising C2 to take the scale would take OTA2's margin from 65 to about 53 degrees.
+     - Minor
+     - The scale stays on tau1 and C2 is unchanged. With Cff = 3.5 pF and Cd = 0.265 pF OTA2's margin is 79.5 to 86.5 degrees.
+     - ``stability_integrator2`` at every corner.
+   * - 2.7
+     - At fast_cold the density error was +0.0078 to +0.0094 over the range, mostly the static offset of item 2.4.
+     - Minor
+     - The conversion bench prints the charge-balance density beside the plain count, so the window's share is told from the static one.
+     - ``conversion_corners`` with ``balance_density_error`` printed beside it.
