@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# merge_fingers.py    Parallel fingers of an extracted netlist merged
+# merge_fingers.py    Extracted netlist reduced for long transients
 # ------------------------------------------------------------------------------
 """The extracted integrator1 holds each finger group as its own PSP instance and
 every dummy as well, three times the schematic's devices, which made the
@@ -7,7 +7,11 @@ whole-circuit transients three times slower. Fingers that share all four
 terminals, model and length are merged into one instance with summed width,
 junction areas and perimeters and the finger count in ng. Transistors and
 resistors whose two channel ends are one net carry no current and are dropped.
-Every parasitic capacitor is kept.
+
+Coupling capacitors under 1 fF (about 2,300 of 2,800, 6 % of the capacitance)
+are moved to vssa at both of their nets. With them in place a conversion cycle
+took ten times as long. Every capacitor to vssa and every larger coupling is
+kept as extracted.
 """
 
 import collections
@@ -15,6 +19,9 @@ import re
 import sys
 
 MOS = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
+CAPACITOR = re.compile(r"(?i)^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+GROUND = "vssa"
+SMALLEST_COUPLING = 1e-15
 RESISTOR = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd)\s+(.*)$")
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -36,8 +43,14 @@ def parameters(text):
 
 def merge(lines):
     groups = collections.OrderedDict()
+    grounded = collections.OrderedDict()
     kept, dropped = [], 0
     for line in lines:
+        match = CAPACITOR.match(line)
+        if match and GROUND not in (match[2], match[3]) and number(match[4]) < SMALLEST_COUPLING:
+            for net in (match[2], match[3]):
+                grounded[net] = grounded.get(net, 0.0) + number(match[4])
+            continue
         match = MOS.match(line)
         if match:
             name, drain, gate, source, bulk, model, rest = match.groups()
@@ -64,6 +77,7 @@ def merge(lines):
         count = sum(int(finger.get("ng", "1")) for finger in fingers)
         merged.append(f"Xmerged{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={length} ng={count}"
                       f" ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g} pre_layout=0")
+    kept += [f"Cground{index} {net} {GROUND} {value:.6g}" for index, (net, value) in enumerate(grounded.items())]
     return kept, merged, dropped
 
 

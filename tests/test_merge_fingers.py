@@ -18,6 +18,9 @@ X3 vssa vssa vssa vssa sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=10u l=0.13u pre_la
 X4 a a vssa rppd l=23.3u w=1u
 X5 a c vssa rppd l=23.3u w=1u
 C0 a c 1.5f
+C1 a b 0.2f
+C2 b vssa 0.3f
+C3 a b 0.4f
 .ends
 """
 
@@ -43,7 +46,14 @@ def test_parallel_fingers_sum():
 def test_dummies_dropped_and_capacitors_kept():
     kept, merged, dropped = merged_lines(NETLIST)
     assert dropped == 2
-    assert "C0 a c 1.5f" in kept and any(line.startswith("X5 ") for line in kept)
+    assert "C0 a c 1.5f" in kept and "C2 b vssa 0.3f" in kept and any(line.startswith("X5 ") for line in kept)
+
+
+def test_small_couplings_go_to_ground():
+    kept, _, _ = merged_lines(NETLIST)
+    grounded = {line.split()[1]: merge_fingers.number(line.split()[3]) for line in kept if line.startswith("Cground")}
+    assert grounded == pytest.approx({"a": 0.6e-15, "b": 0.6e-15})
+    assert not any(line.startswith(("C1 ", "C3 ")) for line in kept)
 
 
 def test_lengths_kept_apart():
