@@ -106,7 +106,7 @@ The first transistor circuit was read and run at its corners and at the ends of 
    * - 2.1
      - Near the ends of the range the loop fell into a burst mode: at fast_cold and 1.25 V runs of up to 13 ones broken by pairs of zeros, with out2 at 0.855 V (0.972 V at 1.3 V), and runs of 13 at typical and 1.3 V.
      - Serious
-     - The loop was set again from measured delays. RZ in integrator1 removes most of the delay (item 2.2), and a behavioural sweep chose a2 : a1 : a0 = 1 : 2.8 : 1.7 at tau1 = 8 Ts (Cff = 3.5 pF, Cd = 0.265 pF, RD = 19 kOhm, C1 and C2 unchanged). The schematic loop at fast_cold and 1.25 V then gave out2 up to 0.762 V and runs of at most 6 ones.
+     - The loop was set again from measured delays. RZ in integrator1 removes most of the delay (item 2.2), and a behavioural sweep chose a2 : a1 : a0 = 1 : 2.8 : 1.7 at tau1 = 8 Ts (Cff = 3.5 pF, Cd = 0.265 pF, RD = 19 kOhm, C1 and C2 unchanged). The loop at fast_cold and 1.25 V, with integrator1 extracted, then gave out2 up to 0.760 V and runs of at most 6 ones, and at 1.3 V up to 0.764 V and runs of 8.
      - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` (bench ``conversion``, 0.7 and 1.25 V) and ``out1_low_ends`` to ``out2_high_ends`` (bench ``swing``, 0.6 and 1.3 V), at every corner with integrator1 extracted.
    * - 2.2
      - A behavioural loop matched the transistors only with about 0.2 Ts of delay beyond the DAC's half cycle, which cost 8 to 10 dB of SQNR at the fast RC corner.
@@ -137,4 +137,4 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - At fast_cold the density error was +0.0078 to +0.0094 over the range, mostly the static offset of item 2.4.
      - Minor
      - The conversion bench prints the charge-balance density beside the plain count, so the window's share is told from the static one.
-     - ``conversion_corners`` with ``balance_density_error`` printed beside it.
+     - ``conversion_corners`` with ``balance_density_error`` printed beside it. With the fix of item 2.4 the density error at fast_cold is 0.0000 and -0.0005 at 0.7 and 1.25 V.

@@ -149,3 +149,18 @@ Magic refused to place a generator cell on an exact copy of itself, which happen
 ------------------------------------
 
 The drawn core is 185.5 x 196.7 um (36,507 um2, `signoff run signoff/integrator1.toml`), against an aim of 180 x 150 um. The fold devices MN1 and MN2 (12 um channels in rows 157 um wide) and about 90 um of height in wiring channels take most of the excess.
+
+1.22 Extracted integrator1 too slow for the whole-circuit transients
+---------------------------------------------------------------------
+
+The extraction of the drawn integrator1 holds each finger group and each dummy as its own transistor (482 against the schematic's 91) and 2,825 capacitors, 2,299 of them couplings under 1 fF. The first clean-clone CI with it ran the conversion bench past its 45-minute limit. Merging the fingers made the integrator_delay bench 2.2 times faster (282 against 622 s of CPU at typical, with the same delays within 0.01 Ts), but on a 40-cycle cut of the conversion deck at typical the merged netlist still took 14.8 s of CPU a cycle. With the couplings under 1 fF moved to vssa at both of their nets it took 1.6 s, and the supply current agreed within 0.1 uA. `make extracted` now takes signoff's extraction, merges the fingers, drops the shorted dummies and grounds those couplings (layout/merge_fingers.py), and the whole-circuit benches simulate that netlist. The block's own configuration (signoff/integrator1.toml) simulates signoff's extraction as it is.
+
+1.23 Burst mode at the fast RC corner
+--------------------------------------
+
+The first cut's loop (1 : 2 : 1.1 at typical) ran into bursts near the ends of the range: runs of up to 13 ones broken by pairs of zeros at fast_cold and 1.25 V, with out2 at 0.855 V against 0.82 V. At RC 0.81 a2 grows as 1 / 0.81^2 and a1 as 1 / 0.81 while a0 stays, so the fast corner saw 1 : 1.62 : 0.72, and with OTA1's lag of item 1.14 the loop was underdamped. A behavioural loop with both OTAs' poles and 0.1 Ts of extra delay matched the transistor envelopes within 5 to 45 mV at fast_cold 1.25 and 1.3 V, typical 1.3 V and slow_hot 1.3 V (loop/match.py). The fix is RZ (item 1.14) together with 1 : 2.8 : 1.7 at typical, which is 1 : 2.27 : 1.12 at RC 0.81. With integrator1 extracted, out2 now peaks at 0.760 V at fast_cold and 1.25 V and at 0.764 V at 1.3 V.
+
+1.24 More than one steady cycle at the fast RC corner (open)
+-------------------------------------------------------------
+
+The coefficient sweep rejects a ratio set that settles into more than one steady cycle from its 16 start states at any point. Every one of the 15 sets tried breaks that rule at RC 0.81. For the chosen set it happens at densities 0.26, 0.50 and 0.58, where the idle patterns differ by up to 46 mV in out1's peak, 40 mV in out2's peak and a few bits of run length, and stay at least 40 mV inside the worst peaks, against 0.16 to 0.27 V of spread for the first cut. Two runs count as one steady cycle when they agree within 20 mV (out1), 30 mV (out2) and 3 bits. The set was kept with the rule unmet.

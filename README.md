@@ -52,33 +52,47 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 
 ## 3 Results
 
-Every figure below comes from the schematics (the xschem netlists, with junction areas and estimated wire loads), simulated in ngspice by `signoff sim signoff/railmeter.toml BENCH --corner CORNER` on the same decks and corners that `signoff run` uses in CI. The bench of each row is named in its first column. The trim rows are the worst of 30 fixed-seed mismatch samples at typical. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
+Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/railmeter.toml` and `signoff/integrator1.toml`). The whole-circuit and integrator1 benches simulate the extracted integrator1 (signoff's extraction, with its fingers merged and its couplings under 1 fF grounded, design failure 1.22) with the other leaves on their schematics, which carry junction areas and estimated wire loads. The bench of each row is named in its first column. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
 
 | Row (bench) | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | +0.0026 / -0.0005 / -0.0005 | -0.0026 / -0.0005 / -0.0005 | -0.0026 / -0.0005 / -0.0005 | +0.0078 / +0.0073 / +0.0073 |
-| Analog supply current at 1.0 V (conversion) | 1.0 mA at typical | 0.231 mA | 0.230 mA | 0.226 mA | 0.235 mA |
-| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.426 to 0.570 V | 0.454 to 0.553 V | 0.455 to 0.545 V | 0.380 to 0.612 V |
-| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.507 to 0.701 V | 0.528 to 0.667 V | 0.530 to 0.674 V | 0.419 to 0.855 V, missed |
-| OTA1 phase margin, crossover (stability_integrator1) | 55 degrees | 68.2, 7.5 MHz | 69.6, 6.2 MHz | 67.4, 7.9 MHz | 67.9, 8.0 MHz |
-| OTA2 phase margin, crossover (stability_integrator2) | 55 degrees | 67.3, 27 MHz | 68.3, 21 MHz | 70.3, 27 MHz | 65.1, 32 MHz |
-| Direct-path step missing at the decision (settling_integrator2) | 5 % | 2.0 % | 1.6 % | 1.2 % | 3.0 % |
-| Rail current at 1.3 V, gain code 000000 (rail_load) | 10 uA, stretch | 8.68 uA | 7.78 uA | 7.93 uA | 9.67 uA |
-| Largest gain / offset chain step (trim_steps) | 1.5 LSB | 1.007 / 1.006 | 1.004 / 1.002 | 1.004 / 1.001 | 1.030 / 1.028 |
-| OTA1 input error at mean out1 (trim_steps) | +-1 mV | 0.33 mV | 0.30 mV | 0.19 mV | 0.39 mV |
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | -0.0026 / -0.0031 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | 0.0000 / - / -0.0005 |
+| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | none | -0.0014 / -0.0017 / -0.0012 | -0.0026 / - / -0.0016 | -0.0023 / - / -0.0012 | -0.0004 / - / -0.0007 |
+| Analog supply current at 1.0 V (conversion) | 1.0 mA at typical | 0.257 mA | 0.249 mA at 1.25 V | 0.253 mA at 1.25 V | 0.261 mA at 1.25 V |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.445 to 0.549 V | 0.457 to 0.542 V | 0.456 to 0.542 V | 0.434 to 0.568 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.463 to 0.746 V | 0.477 to 0.728 V | 0.471 to 0.734 V | 0.441 to 0.760 V |
+| out1 lowest and highest at 0.6 and 1.3 V (swing) | 0.37 to 0.63 V | 0.451 to 0.554 V | 0.456 to 0.540 V | 0.458 to 0.543 V | 0.435 to 0.558 V |
+| out2 lowest and highest at 0.6 and 1.3 V (swing) | 0.38 to 0.82 V | 0.451 to 0.742 V | 0.471 to 0.732 V | 0.463 to 0.736 V | 0.447 to 0.764 V |
+| Delay to out1's slope change, beyond the ideal (integrator_delay) | +-0.1 Ts | 0.020 Ts | 0.067 Ts | -0.016 Ts | 0.018 Ts |
+| Delay to half of out2's step (integrator_delay) | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.061 Ts |
+| OTA1 phase margin, crossover (stability_integrator1) | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
+| OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | 55 degrees | 59.4, 7.7 MHz | 61.6, 6.2 MHz | 57.3, 8.2 MHz | 60.1, 8.3 MHz |
+| OTA2 phase margin, crossover (stability_integrator2) | 55 degrees | 82.6, 26 MHz | 82.7, 20 MHz | 87.1, 27 MHz | 80.0, 31 MHz |
+| Direct-path step missing at the decision (settling_integrator2) | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
+| Rail current at 1.3 V, gain code 000000 (rail_load) | 10 uA, stretch | 8.68 uA | 7.77 uA | 7.93 uA | 9.67 uA |
+| Static error after a trim at 27 C and 1.2 V (trim_drift) | +-3 mV | 0.63 mV | 0.19 mV | 0.74 mV | -0.49 mV |
+| Largest gain / offset chain step (trim_steps) | 1.5 LSB | 1.005 / 1.006 | 1.005 / 1.003 | 1.006 / 1.003 | 1.007 / 1.027 |
+| OTA1 input error at mean out1 (trim_steps) | +-1 mV | 0.33 mV | 0.33 mV | 0.17 mV | 0.42 mV |
+| Comparator offset, hysteresis, bit delay (comparator) | offset +-20 mV over 30 samples | -0.48 mV, -0.02 mV, 0.48 ns | -0.48 mV, -0.02 mV, 0.73 ns | -0.47 mV, -0.02 mV, 0.75 ns | -1.49 mV, -0.02 mV, 0.32 ns |
+| integrator1 core area (signoff/integrator1.toml) | 180 x 150 um aimed | 36,507 um2 (185.5 x 196.7 um) | | | |
 
-The trim rows at typical, over 30 samples, gave the figures below (bench trim_range).
+The comparator's figures at the four corners (offset, hysteresis and the larger of the bit's two delays after the falling clock edge) come from `signoff sim signoff/railmeter.toml comparator --corner CORNER --samples 0` outside CI, on the bench as it was before its ramp was doubled to 2 mV a cycle and the 1e12 Ohm shunt was added (design failure 1.18). CI runs the comparator bench only over its 30 mismatch samples at typical, because its one row is a mismatch row.
+
+The rows over 30 fixed-seed mismatch samples at typical gave the figures below (benches trim_range and comparator). OTA1's and OTA2's input errors are those of the trim_range operating point at 0.975 V, printed and not judged.
 
 | Row | Limit | Worst of 30 samples | Range |
 |---|---|---|---|
-| Gain error before trim | +-4 % | 0.43 % | -0.12 to 0.43 % |
-| Offset error at 0.975 V before trim | +-15 mV | -4.46 mV | -4.46 to 3.75 mV |
-| Gain reach, each direction | 4 % at least | 4.69 % | 4.69 to 4.75 % |
-| Offset reach after the best gain code | 15 mV at least | 39.3 mV | 39.3 to 42.7 mV |
+| Gain error before trim | +-4 % | 0.44 % | -0.27 to 0.44 % |
+| Offset error at 0.975 V before trim | +-15 mV | -5.34 mV | -5.34 to 2.90 mV |
+| Gain reach, each direction | 4 % at least | 4.66 % | 4.66 to 4.74 % |
+| Offset reach after the best gain code | 15 mV at least | 39.1 mV | 39.1 to 42.6 mV |
+| Comparator offset | +-20 mV | -10.98 mV | -10.98 to 8.03 mV |
+| OTA1 input error | printed | | -0.11 to 0.80 mV |
+| OTA2 input error | printed | | -4.84 to 4.01 mV |
 
-The whole CI (`.ci/run` on a clean clone, which runs the measurements' tests and `signoff run` on the configuration) took 12 minutes on 8 cores (73 to 75 CPU minutes in two runs), and its `signoff run` gave the same worst figure for every row as the table above.
+The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 43 minutes on 8 cores and 292 CPU minutes, against the aim of about 30 minutes. The crossed-corner runs of `make crossings` ran beside it at the lowest priority and took little of the CPU. Its whole-circuit transients are nine conversion runs of 480 cycles (about 17 CPU minutes each) and eight swing runs of 256 cycles, and they set its length. The crossed corners of `crossings/crossings.toml` (`make crossings`) were not run on this revision, so no table of them is given yet.
 
-The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the drawn integrator1 and the planted faults still to come. out2's highest value at fast_cold and 1.25 V is the one transistor row missed so far. It stands in `signoff/pending` with its attempts.
+The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the planted circuit fault that moves a model figure and the planted logic fault.
 
 ## 4 Changes to the planned values
 
