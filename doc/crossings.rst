@@ -1,0 +1,90 @@
+.. ------------------------------------------------------------------------------
+.. crossings.rst    Crossed corners of the blocks' shortest benches
+.. ------------------------------------------------------------------------------
+
+=================
+1 Crossed corners
+=================
+
+The locked corners pair the slow process with low supply and the fast process with high supply and cold. The six corners below cross those pairings within the specification's ranges, and each block's shortest bench ran once at each, with the static trim and the short swing bench, outside CI. Each corner was run by
+
+``signoff sim crossings/crossings.toml stability_integrator1 stability_integrator2 settling_integrator2 comparator trim_range rail_load trim_drift swing --corner CORNER --samples 0``
+
+which is what ``make crossings`` runs, on the circuit of this revision with integrator1 extracted as in the whole-circuit benches. The runs went at the lowest priority beside a CI run, and one of the two swing levels at each corner ran past its 30-minute limit there, so only the other level was measured.
+
+The corners are defined in ``crossings/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+   * - ss_cold_high_supply
+     - ss, 1.32 V, 0 C, res and cap wcs
+   * - ff_hot_low_supply
+     - ff, 1.08 V, 110 C, res and cap bcs
+   * - sf
+     - sf, 1.2 V, 27 C, typical passives
+   * - fs
+     - fs, 1.2 V, 27 C, typical passives
+   * - ff_slow_passives
+     - ff, 1.32 V, 0 C, res and cap wcs
+   * - ss_fast_passives
+     - ss, 1.08 V, 110 C, res and cap bcs
+
+The figures of those runs follow. Phase margins are in degrees, the static error after trim in mV rail-referred, and the swings are the extremes of out1 and out2 at the rail level named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1, OTA2 margin
+     - Direct-path step
+     - Comparator offset
+     - Rail load
+     - Static error after trim
+     - Swing measured
+   * - ss_cold_high_supply
+     - 58.9, 87.0
+     - 1.15 %
+     - -0.98 mV
+     - 7.93 uA
+     - -0.29 mV
+     - 1.3 V: out1 0.456 to 0.537, out2 0.552 to 0.739 V
+   * - ff_hot_low_supply
+     - 64.0, 75.3
+     - 1.75 %
+     - -0.98 mV
+     - 9.48 uA
+     - -3.01 mV, missed
+     - 1.3 V: out1 0.434 to 0.559, out2 0.525 to 0.753 V
+   * - sf
+     - 61.2, 82.5
+     - 1.41 %
+     - -0.98 mV
+     - 8.68 uA
+     - 0.42 mV
+     - 1.3 V: out1 0.450 to 0.544, out2 0.539 to 0.745 V
+   * - fs
+     - 61.4, 82.8
+     - 1.30 %
+     - -0.98 mV
+     - 8.68 uA
+     - -0.64 mV
+     - 1.3 V: out1 0.448 to 0.548, out2 0.538 to 0.747 V
+   * - ff_slow_passives
+     - 58.3, 87.0
+     - 1.90 %
+     - -0.99 mV
+     - 7.93 uA
+     - -0.40 mV
+     - 1.3 V: out1 0.455 to 0.540, out2 0.550 to 0.741 V
+   * - ss_fast_passives
+     - 64.8, 74.9
+     - 1.04 %
+     - -0.98 mV
+     - 9.47 uA
+     - -1.11 mV
+     - 0.6 V: out1 0.442 to 0.558, out2 0.458 to 0.672 V
+
+Every block worked at every crossing, and every row that the runs measured was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It is OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C, and it stands in ``signoff/pending``. The swing levels not measured (0.6 V at five corners, 1.3 V at ss_fast_passives) are listed there too.

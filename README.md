@@ -90,7 +90,7 @@ The rows over 30 fixed-seed mismatch samples at typical gave the figures below (
 | OTA1 input error | printed | | -0.11 to 0.80 mV |
 | OTA2 input error | printed | | -4.84 to 4.01 mV |
 
-The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 43 minutes on 8 cores and 292 CPU minutes, against the aim of about 30 minutes. The crossed-corner runs of `make crossings` ran beside it at the lowest priority and took little of the CPU. Its whole-circuit transients are nine conversion runs of 480 cycles (about 17 CPU minutes each) and eight swing runs of 256 cycles, and they set its length. The crossed corners of `crossings/crossings.toml` (`make crossings`) were not run on this revision, so no table of them is given yet.
+The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 43 minutes on 8 cores and 292 CPU minutes, against the aim of about 30 minutes. The crossed-corner runs of `make crossings` ran beside it at the lowest priority and took little of the CPU. Its whole-circuit transients are nine conversion runs of 480 cycles (about 17 CPU minutes each) and eight swing runs of 256 cycles, and they set its length. The crossed corners (`make crossings`, outside CI) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
 
 The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the planted circuit fault that moves a model figure and the planted logic fault.
 
