@@ -122,7 +122,7 @@ The first integrator_delay deck started the bit's edge 100 ps before the clock's
 1.16 OTA1's systematic offset drift (open)
 -------------------------------------------
 
-With the gate current of item 1.9 removed, the static run at the ff process still moves the offset at 0.975 V by 2.8 mV over 0 to 110 C and 1.08 to 1.32 V (+0.39 mV at 0 C and 1.08 V to -2.41 mV at 110 C and 1.32 V). OTA1's input error at its operating point (ota1_input_mv) moves from 0.29 to 0.66 mV, about 1.8 mV at the rail, because the mirror node x sits at vdda less a Vsg while out1 sits at 0.5 V, and the fold devices' output conductance turns that difference into current. Longer cascodes (MN3 and MN4 at 4 um) and a higher fold node moved it little (0.37 to 0.29 mV of span). The row static_error_after_trim (bench trim_drift) is met at every locked corner, but the term is above the 0.7 mV that the after-trim budget gives OTA1's offset drift, and it will be weighed by accuracy_after_trim once the model exists. At the crossed corner ff, 1.08 V and 110 C it takes the static error after trim to -3.01 mV, past the row (doc/crossings.rst).
+With the gate current of item 1.9 removed, the static run at the ff process still moves the offset at 0.975 V by 2.8 mV over 0 to 110 C and 1.08 to 1.32 V (+0.39 mV at 0 C and 1.08 V to -2.41 mV at 110 C and 1.32 V). OTA1's input error at its operating point (ota1_input_mv) moves from 0.29 to 0.66 mV, about 1.8 mV at the rail, because the mirror node x sits at vdda less a Vsg while out1 sits at 0.5 V, and the fold devices' output conductance turns that difference into current. Longer cascodes (MN3 and MN4 at 4 um) and a higher fold node moved it little (0.37 to 0.29 mV of span). The row static_error_after_trim (bench trim_drift) is met at every locked corner, but the term is above the 0.7 mV that the after-trim budget gives OTA1's offset drift, and it will be weighed by accuracy_after_trim once the model exists. At the crossed corner ff, 1.08 V and 110 C it takes the static error after trim to -3.01 mV, past the row (Crossed corners, section 1).
 
 1.17 Kickback read as comparator offset
 ----------------------------------------
