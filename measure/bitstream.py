@@ -19,14 +19,20 @@ def bits_at_rising_edges(time, clock, bits, vdd):
     return sample(time, bits, edges) > vdd / 2
 
 
-def density(time, clock, bits, vdd, skip, count):
-    """Share of ones over `count` rising edges after the first `skip`."""
+def counted_window(time, clock, bits, vdd, skip, count):
+    """Every decided bit, with the window of `count` rising edges after the first `skip` checked."""
     if skip < 0 or count < 1 or skip != int(skip) or count != int(count):
         raise MeasurementError(f"cannot count {count} edges after {skip}")
     skip, count = int(skip), int(count)
     decided = bits_at_rising_edges(time, clock, bits, vdd)
     if decided.size < skip + count:
         raise MeasurementError(f"only {decided.size} rising clock edges, {skip + count} needed")
+    return decided, skip, count
+
+
+def density(time, clock, bits, vdd, skip, count):
+    """Share of ones over `count` rising edges after the first `skip`."""
+    decided, skip, count = counted_window(time, clock, bits, vdd, skip, count)
     return float(numpy.count_nonzero(decided[skip:skip + count])) / count
 
 
@@ -44,11 +50,9 @@ def balance_density(time, clock, bits, out1, vdd, skip, count):
     divided by that step.
     """
     check_trace(time, clock, bits, out1)
-    skip, count = int(skip), int(count)
-    density(time, clock, bits, vdd, skip, count)
+    every, skip, count = counted_window(time, clock, bits, vdd, skip, count)
     if skip < TAPS - 1:
         raise MeasurementError(f"the fit needs {TAPS - 1} bits before the window")
-    every = bits_at_rising_edges(time, clock, bits, vdd)
     decided = every[skip:skip + count]
     rises = rising_edges(time, clock, vdd / 2)[skip:skip + count]
     falls = falling_edges(time, clock, vdd / 2)
@@ -75,7 +79,8 @@ def balance_density(time, clock, bits, out1, vdd, skip, count):
 
 def longest_runs(time, clock, bits, vdd, skip, count):
     """Longest runs of ones and of zeros among the counted bits."""
-    decided = bits_at_rising_edges(time, clock, bits, vdd)[int(skip):int(skip) + int(count)]
+    every, skip, count = counted_window(time, clock, bits, vdd, skip, count)
+    decided = every[skip:skip + count]
     runs = {True: 0, False: 0}
     length = 0
     for index, bit in enumerate(decided):
