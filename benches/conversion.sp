@@ -7,7 +7,9 @@
 .param vrail=1.0 duty=0.5
 .param period=125n
 .param clock_start=0.5u
-.param startup_cycles=64 settle_cycles=32 count_cycles=384
+* The loop reaches its steady pattern from power-up in 20 to 26 cycles at the
+* four corners (design failure 1.5), so 32 start-up cycles at 0.95 V come first.
+.param startup_cycles=32 settle_cycles=32 count_cycles=384
 .param step_time={clock_start + (startup_cycles - 0.5)*period}
 .param settle_end={clock_start + (startup_cycles + settle_cycles)*period}
 .param count_end={settle_end + count_cycles*period}

@@ -39,8 +39,10 @@ cbitstream bitstream 0 20f
 
 .save v(clk) v(bitstream) v(xdut.out1) v(xdut.out2) i(vvdda)
 
+* A 2 ns step ceiling moved no figure by more than 0.2 mV against 1 ns on a
+* 64-cycle cut at typical and saved a tenth of the time (design failure 1.25).
 .control
-tran 1n $&stop_time 0 1n
+tran 1n $&stop_time 0 2n
 meas tran supply_average avg i(vvdda) from=$&settle_end to=$&count_end
 meas tran out1_min min v(xdut.out1) from=$&settle_end to=$&count_end
 meas tran out1_max max v(xdut.out1) from=$&settle_end to=$&count_end

@@ -10,7 +10,7 @@ The locked corners pair the slow process with low supply and the fast process wi
 
 ``signoff sim crossings/crossings.toml stability_integrator1 stability_integrator2 settling_integrator2 comparator trim_range rail_load trim_drift swing --corner CORNER --samples 0``
 
-which is what ``make crossings`` runs, on the circuit of this revision with integrator1 extracted as in the whole-circuit benches. The runs went at the lowest priority beside a CI run, and one of the two swing levels at each corner ran past its 30-minute limit there, so only the other level was measured.
+which is what ``make crossings`` runs (here the six corners ran at once, each with ``-j 2``), on the circuit of this revision with integrator1 extracted as in the whole-circuit benches. The swing bench ran at both of its levels, 0.6 and 1.3 V, at each corner.
 
 The corners are defined in ``crossings/crossings.toml``.
 
@@ -32,7 +32,7 @@ The corners are defined in ``crossings/crossings.toml``.
    * - ss_fast_passives
      - ss, 1.08 V, 110 C, res and cap bcs
 
-The figures of those runs follow. Phase margins are in degrees, the static error after trim in mV rail-referred, and the swings are the extremes of out1 and out2 at the rail level named.
+The figures of those runs follow. Phase margins are in degrees, the comparator's figures are its offset and hysteresis (to the bench's 2 mV ramp step) and the later of the bit's two delays after the falling clock edge, the static error after trim is in mV rail-referred, and the swings are the extremes of out1 and out2 over both rail levels.
 
 .. list-table::
    :header-rows: 1
@@ -40,51 +40,51 @@ The figures of those runs follow. Phase margins are in degrees, the static error
    * - Corner
      - OTA1, OTA2 margin
      - Direct-path step
-     - Comparator offset
+     - Comparator
      - Rail load
      - Static error after trim
-     - Swing measured
+     - Swings at 0.6 and 1.3 V
    * - ss_cold_high_supply
      - 58.9, 87.0
      - 1.15 %
-     - -0.98 mV
+     - -0.98 mV, -0.04 mV, 0.47 ns
      - 7.93 uA
      - -0.29 mV
-     - 1.3 V: out1 0.456 to 0.537, out2 0.552 to 0.739 V
+     - out1 0.458 to 0.543, out2 0.462 to 0.737 V
    * - ff_hot_low_supply
      - 64.0, 75.3
      - 1.75 %
-     - -0.98 mV
+     - -0.98 mV, -0.04 mV, 0.46 ns
      - 9.48 uA
      - -3.01 mV, missed
-     - 1.3 V: out1 0.434 to 0.559, out2 0.525 to 0.753 V
+     - out1 0.437 to 0.565, out2 0.447 to 0.746 V
    * - sf
      - 61.2, 82.5
      - 1.41 %
-     - -0.98 mV
+     - -0.98 mV, -0.04 mV, 0.47 ns
      - 8.68 uA
      - 0.42 mV
-     - 1.3 V: out1 0.450 to 0.544, out2 0.539 to 0.745 V
+     - out1 0.450 to 0.549, out2 0.459 to 0.745 V
    * - fs
      - 61.4, 82.8
      - 1.30 %
-     - -0.98 mV
+     - -0.98 mV, -0.04 mV, 0.48 ns
      - 8.68 uA
      - -0.64 mV
-     - 1.3 V: out1 0.448 to 0.548, out2 0.538 to 0.747 V
+     - out1 0.451 to 0.554, out2 0.451 to 0.745 V
    * - ff_slow_passives
      - 58.3, 87.0
      - 1.90 %
-     - -0.99 mV
+     - -0.99 mV, -0.04 mV, 0.32 ns
      - 7.93 uA
      - -0.40 mV
-     - 1.3 V: out1 0.455 to 0.540, out2 0.550 to 0.741 V
+     - out1 0.456 to 0.542, out2 0.460 to 0.740 V
    * - ss_fast_passives
      - 64.8, 74.9
      - 1.04 %
-     - -0.98 mV
+     - -0.98 mV, -0.04 mV, 0.73 ns
      - 9.47 uA
      - -1.11 mV
-     - 0.6 V: out1 0.442 to 0.558, out2 0.458 to 0.672 V
+     - out1 0.437 to 0.559, out2 0.461 to 0.746 V
 
-Every block worked at every crossing, and every row that the runs measured was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It is OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C, and it stands in ``signoff/pending``. The swing levels not measured (0.6 V at five corners, 1.3 V at ss_fast_passives) are listed there too.
+Every block worked at every crossing, and every row was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It is OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C, and it stands in ``signoff/pending``.

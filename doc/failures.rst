@@ -33,6 +33,8 @@ An early feedback DAC presented 65 fF of switched load on bit. Predriver chains 
 
 The first conversion runs started the clock 0.5 us after the supply ramp. By then both integrators had run into their rails, and the loop took 35 to 50 cycles to reach its steady pattern, so the 32 settling cycles left the recovery inside the count. out1 spanned 0.35 to 0.68 V and out2 fell to 0.34 V at 0.7 V and typical, against 0.37 to 0.63 V and 0.38 V. A behavioural loop showed the same recovery time from any saturated state, so the loop itself, not a block, sets it. The conversion bench now clocks the loop from the end of the supply ramp for 64 start-up cycles with the rail at 0.95 V, then steps the rail to its level through the 100 Ohm source. The 32 settling cycles and the 384 counted cycles follow that step. The swings then measured 0.41 to 0.60 V (out1) and 0.41 to 0.78 V (out2) at typical.
 
+After the loop was set again (items 1.14 and 1.23), a 60-cycle cut of the conversion deck with the rail held at 0.95 V, run once at each of the four corners outside CI with integrator1 extracted, reached its steady pattern from power-up within 20 to 26 cycles. The conversion and swing benches now take 32 start-up cycles instead of 64, which saves a tenth of their cycles (item 1.25).
+
 1.6 Phase margin of a loop that had turned past -180 degrees
 -------------------------------------------------------------
 
@@ -164,3 +166,8 @@ The first cut's loop (1 : 2 : 1.1 at typical) ran into bursts near the ends of t
 -------------------------------------------------------------
 
 The coefficient sweep rejects a ratio set that settles into more than one steady cycle from its 16 start states at any point. Every one of the 15 sets tried breaks that rule at RC 0.81. For the chosen set it happens at densities 0.26, 0.50 and 0.58, where the idle patterns differ by up to 46 mV in out1's peak, 40 mV in out2's peak and a few bits of run length, and stay at least 40 mV inside the worst peaks, against 0.16 to 0.27 V of spread for the first cut. Two runs count as one steady cycle when they agree within 20 mV (out1), 30 mV (out2) and 3 bits. The set was kept with the rule unmet.
+
+1.25 CI over its time aim
+--------------------------
+
+The clean-clone CI with integrator1 extracted took 43 minutes and 292 CPU minutes on 8 cores, against an aim of about 30. The nine conversion runs of 480 cycles and the eight swing runs of 256 cycles took about three quarters of the CPU, at 1.3 to 1.6 s a cycle for 171 PSP transistors. On a 64-cycle cut at typical, neither the KLU solver (8 % faster) nor reltol = 1e-3 (a third faster, but out2's peak moved by 6 mV) was taken. A 2 ns ceiling on the time step in place of 1 ns moved no printed figure by more than 0.2 mV and saved 9 %, and the start-up of item 1.5 was halved to 32 cycles. The static trim benches (trim_steps about 5 CPU minutes a corner, trim_range and comparator about 40 and 28 s a sample) were left as they are.
