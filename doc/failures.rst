@@ -160,7 +160,7 @@ The extraction of the drawn integrator1 holds each finger group and each dummy a
 1.23 Burst mode at the fast RC corner
 --------------------------------------
 
-The first cut's loop (1 : 2 : 1.1 at typical) ran into bursts near the ends of the range: runs of up to 13 ones broken by pairs of zeros at fast_cold and 1.25 V, with out2 at 0.855 V against 0.82 V. At RC 0.81 a2 grows as 1 / 0.81^2 and a1 as 1 / 0.81 while a0 stays, so the fast corner saw 1 : 1.62 : 0.72, and with OTA1's lag of item 1.14 the loop was underdamped. A behavioural loop with both OTAs' poles and 0.1 Ts of extra delay matched the transistor envelopes within 5 to 45 mV at fast_cold 1.25 and 1.3 V, typical 1.3 V and slow_hot 1.3 V (loop/match.py). The fix is RZ (item 1.14) together with 1 : 2.8 : 1.7 at typical, which is 1 : 2.27 : 1.12 at RC 0.81. With integrator1 extracted, out2 now peaks at 0.760 V at fast_cold and 1.25 V and at 0.764 V at 1.3 V.
+The first cut's loop (1 : 2 : 1.1 at typical) ran into bursts near the ends of the range: runs of up to 13 ones broken by pairs of zeros at fast_cold and 1.25 V, with out2 at 0.855 V against 0.82 V. At RC 0.81 a2 grows as 1 / 0.81^2 and a1 as 1 / 0.81 while a0 stays, so the fast corner saw 1 : 1.62 : 0.72, and with OTA1's lag of item 1.14 the loop was underdamped. A behavioural loop with both OTAs' poles and 0.1 Ts of extra delay matched the transistor envelopes within 5 to 45 mV at fast_cold 1.25 and 1.3 V, typical 1.3 V and slow_hot 1.3 V (loop/match.py). The fix is RZ (item 1.14) together with 1 : 2.8 : 1.7 at typical, which is 1 : 2.27 : 1.12 at RC 0.81. With integrator1 extracted, out2 now peaks at 0.764 V at fast_cold and 1.25 V and at 0.759 V at 1.3 V (clean-clone CI).
 
 1.24 More than one steady cycle at the fast RC corner (open)
 -------------------------------------------------------------
@@ -170,4 +170,4 @@ The coefficient sweep rejects a ratio set that settles into more than one steady
 1.25 CI over its time aim
 --------------------------
 
-The clean-clone CI with integrator1 extracted took 43 minutes and 292 CPU minutes on 8 cores, against an aim of about 30. The nine conversion runs of 480 cycles and the eight swing runs of 256 cycles took about three quarters of the CPU, at 1.3 to 1.6 s a cycle for 171 PSP transistors. On a 64-cycle cut at typical, neither the KLU solver (8 % faster) nor reltol = 1e-3 (a third faster, but out2's peak moved by 6 mV) was taken. A 2 ns ceiling on the time step in place of 1 ns moved no printed figure by more than 0.2 mV and saved 9 %, and the start-up of item 1.5 was halved to 32 cycles. The static trim benches (trim_steps about 5 CPU minutes a corner, trim_range and comparator about 40 and 28 s a sample) were left as they are.
+The clean-clone CI with integrator1 extracted took 43 minutes and 292 CPU minutes on 8 cores, against an aim of about 30. The nine conversion runs of 480 cycles and the eight swing runs of 256 cycles took about three quarters of the CPU, at 1.3 to 1.6 s a cycle for 171 PSP transistors. On a 64-cycle cut at typical, neither the KLU solver (8 % faster) nor reltol = 1e-3 (a third faster, but out2's peak moved by 6 mV) was taken. A 2 ns ceiling on the time step in place of 1 ns moved no printed figure by more than 0.2 mV and saved 9 %, and the start-up of item 1.5 was halved to 32 cycles. The static trim benches (trim_steps about 5 CPU minutes a corner, trim_range and comparator about 40 and 28 s a sample) were left as they are. The next clean-clone CI, with the comparator also run at the four corners, took 23.5 minutes and 160 CPU minutes, 116 of them in the whole-circuit transients (about 9.5 CPU minutes a conversion run). The earlier run's 43 minutes were also stretched by the crossed-corner runs beside it at the lowest priority, so the two figures do not measure the two changes alone.

@@ -56,13 +56,13 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 
 | Row (bench) | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | -0.0026 / -0.0031 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | 0.0000 / - / -0.0005 |
-| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | none | -0.0014 / -0.0017 / -0.0012 | -0.0026 / - / -0.0016 | -0.0023 / - / -0.0012 | -0.0004 / - / -0.0007 |
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | 0.0000 / -0.0031 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | 0.0000 / - / -0.0005 |
+| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | none | -0.0014 / -0.0017 / -0.0012 | -0.0026 / - / -0.0016 | -0.0022 / - / -0.0012 | -0.0004 / - / -0.0008 |
 | Analog supply current at 1.0 V (conversion) | 1.0 mA at typical | 0.257 mA | 0.249 mA at 1.25 V | 0.253 mA at 1.25 V | 0.261 mA at 1.25 V |
-| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.445 to 0.549 V | 0.457 to 0.542 V | 0.456 to 0.542 V | 0.434 to 0.568 V |
-| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.463 to 0.746 V | 0.477 to 0.728 V | 0.471 to 0.734 V | 0.441 to 0.760 V |
-| out1 lowest and highest at 0.6 and 1.3 V (swing) | 0.37 to 0.63 V | 0.451 to 0.554 V | 0.456 to 0.540 V | 0.458 to 0.543 V | 0.435 to 0.558 V |
-| out2 lowest and highest at 0.6 and 1.3 V (swing) | 0.38 to 0.82 V | 0.451 to 0.742 V | 0.471 to 0.732 V | 0.463 to 0.736 V | 0.447 to 0.764 V |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.446 to 0.555 V | 0.458 to 0.542 V | 0.455 to 0.542 V | 0.432 to 0.568 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.460 to 0.743 V | 0.477 to 0.728 V | 0.471 to 0.736 V | 0.442 to 0.764 V |
+| out1 lowest and highest at 0.6 and 1.3 V (swing) | 0.37 to 0.63 V | 0.449 to 0.548 V | 0.458 to 0.542 V | 0.457 to 0.543 V | 0.440 to 0.564 V |
+| out2 lowest and highest at 0.6 and 1.3 V (swing) | 0.38 to 0.82 V | 0.455 to 0.747 V | 0.472 to 0.731 V | 0.461 to 0.738 V | 0.436 to 0.759 V |
 | Delay to out1's slope change, beyond the ideal (integrator_delay) | +-0.1 Ts | 0.020 Ts | 0.067 Ts | -0.016 Ts | 0.018 Ts |
 | Delay to half of out2's step (integrator_delay) | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.061 Ts |
 | OTA1 phase margin, crossover (stability_integrator1) | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
@@ -73,10 +73,10 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 | Static error after a trim at 27 C and 1.2 V (trim_drift) | +-3 mV | 0.63 mV | 0.19 mV | 0.74 mV | -0.49 mV |
 | Largest gain / offset chain step (trim_steps) | 1.5 LSB | 1.005 / 1.006 | 1.005 / 1.003 | 1.006 / 1.003 | 1.007 / 1.027 |
 | OTA1 input error at mean out1 (trim_steps) | +-1 mV | 0.33 mV | 0.33 mV | 0.17 mV | 0.42 mV |
-| Comparator offset, hysteresis, bit delay (comparator) | offset +-20 mV over 30 samples | -0.48 mV, -0.02 mV, 0.48 ns | -0.48 mV, -0.02 mV, 0.73 ns | -0.47 mV, -0.02 mV, 0.75 ns | -1.49 mV, -0.02 mV, 0.32 ns |
+| Comparator offset, hysteresis, bit delay (comparator) | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
 | integrator1 core area (signoff/integrator1.toml) | 180 x 150 um aimed | 36,507 um2 (185.5 x 196.7 um) | | | |
 
-The comparator's figures at the four corners (offset, hysteresis and the larger of the bit's two delays after the falling clock edge) come from `signoff sim signoff/railmeter.toml comparator --corner CORNER --samples 0` outside CI, on the bench as it was before its ramp was doubled to 2 mV a cycle and the 1e12 Ohm shunt was added (design failure 1.18). CI runs the comparator bench only over its 30 mismatch samples at typical, because its one row is a mismatch row.
+The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge.
 
 The rows over 30 fixed-seed mismatch samples at typical gave the figures below (benches trim_range and comparator). OTA1's and OTA2's input errors are those of the trim_range operating point at 0.975 V, printed and not judged.
 
@@ -90,7 +90,7 @@ The rows over 30 fixed-seed mismatch samples at typical gave the figures below (
 | OTA1 input error | printed | | -0.11 to 0.80 mV |
 | OTA2 input error | printed | | -4.84 to 4.01 mV |
 
-The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 43 minutes on 8 cores and 292 CPU minutes, against the aim of about 30 minutes. The crossed-corner runs of `make crossings` ran beside it at the lowest priority and took little of the CPU. Its whole-circuit transients are nine conversion runs of 480 cycles (about 17 CPU minutes each) and eight swing runs of 256 cycles, and they set its length. The crossed corners (`make crossings`, outside CI) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
+The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 23.5 minutes on 8 cores and 160 CPU minutes, within the aim of about 30 minutes. Its whole-circuit transients, nine conversion runs of 448 cycles (about 9.5 CPU minutes each) and eight swing runs of 224 cycles (about 3.8), took 116 of those CPU minutes (design failure 1.25). The crossed corners (`make crossings`, outside CI) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
 
 The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the planted circuit fault that moves a model figure and the planted logic fault.
 
