@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 220 520 2 0 {name=l32 sig_type=std_logic lab=vssa}
 T {small, bit sees two inverter inputs} 140 570 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 260 0 0 {name=MCP2
 l=0.13u
-w=1.5u
+w=0.75u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -124,10 +124,10 @@ C {devices/lab_pin.sym} 480 230 2 0 {name=l33 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 440 260 0 0 {name=l34 sig_type=std_logic lab=dac1_stage1}
 C {devices/lab_pin.sym} 480 290 2 0 {name=l35 sig_type=std_logic lab=dac1_stage2}
 C {devices/lab_pin.sym} 480 260 2 0 {name=l36 sig_type=std_logic lab=vdda}
-T {slow stage, aligns dac1 with dac2} 400 310 0 0 0.2 0.2 {layer=4}
+T {weak, delays the dac1 fall} 400 310 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=MCN2
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -136,10 +136,10 @@ C {devices/lab_pin.sym} 480 490 2 0 {name=l37 sig_type=std_logic lab=dac1_stage2
 C {devices/lab_pin.sym} 440 520 0 0 {name=l38 sig_type=std_logic lab=dac1_stage1}
 C {devices/lab_pin.sym} 480 550 2 0 {name=l39 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 480 520 2 0 {name=l40 sig_type=std_logic lab=vssa}
-T {slow stage, aligns dac1 with dac2} 400 570 0 0 0.2 0.2 {layer=4}
+T {strong, advances the dac1 rise} 400 570 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=MCP3
 l=0.13u
-w=3u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,10 +148,10 @@ C {devices/lab_pin.sym} 740 230 2 0 {name=l41 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=dac1_stage2}
 C {devices/lab_pin.sym} 740 290 2 0 {name=l43 sig_type=std_logic lab=dac1_stage3}
 C {devices/lab_pin.sym} 740 260 2 0 {name=l44 sig_type=std_logic lab=vdda}
-T {taper toward MBP and MBN} 660 310 0 0 0.2 0.2 {layer=4}
+T {skewed up, advances the dac1 rise} 660 310 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MCN3
 l=0.13u
-w=2u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -160,10 +160,10 @@ C {devices/lab_pin.sym} 740 490 2 0 {name=l45 sig_type=std_logic lab=dac1_stage3
 C {devices/lab_pin.sym} 700 520 0 0 {name=l46 sig_type=std_logic lab=dac1_stage2}
 C {devices/lab_pin.sym} 740 550 2 0 {name=l47 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 740 520 2 0 {name=l48 sig_type=std_logic lab=vssa}
-T {taper toward MBP and MBN} 660 570 0 0 0.2 0.2 {layer=4}
+T {skewed down, delays the dac1 fall} 660 570 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 260 0 0 {name=MBP
 l=0.13u
-w=7u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -172,10 +172,10 @@ C {devices/lab_pin.sym} 1000 230 2 0 {name=l49 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 960 260 0 0 {name=l50 sig_type=std_logic lab=dac1_stage3}
 C {devices/lab_pin.sym} 1000 290 2 0 {name=l51 sig_type=std_logic lab=drive1}
 C {devices/lab_pin.sym} 1000 260 2 0 {name=l52 sig_type=std_logic lab=vdda}
-T {weaker rise, delays dac1 fall to match rise} 920 310 0 0 0.2 0.2 {layer=4}
+T {weak rise, centres skew on slow corners} 920 310 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 520 0 0 {name=MBN
 l=0.13u
-w=10u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1260 490 2 0 {name=l61 sig_type=std_logic lab=dac1}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l62 sig_type=std_logic lab=drive1}
 C {devices/lab_pin.sym} 1260 550 2 0 {name=l63 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1260 520 2 0 {name=l64 sig_type=std_logic lab=vssa}
-T {Ron near M1P, sized to match dac1 edges} 1180 570 0 0 0.2 0.2 {layer=4}
+T {Ron near M1P, holds dac1 low} 1180 570 0 0 0.2 0.2 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=M2P
 l=0.13u
 w=180u
@@ -247,3 +247,6 @@ C {devices/lab_pin.sym} 1240 -270 0 0 {name=l76 sig_type=std_logic lab=vssa}
 T {estimated wire load} 1180 -250 0 0 0.2 0.2 {layer=4}
 T {Wire loads CW1 and CW2 are estimates, not devices.} 1400 700 0 0 0.3 0.3 {}
 T {The output stages run from vref, so the DAC levels are vref and vssa.} 200 700 0 0 0.3 0.3 {}
+T {The dac1 chain rises about 150 ps sooner after bit than it falls. This cancels the comparator's slower bit fall,
+so dac1's edges match when timed from the clock. M1P's vref gate drive slows the rise by about 100 ps
+at slow_cold against slow_hot, and the skew is centred between the two.} 200 760 0 0 0.3 0.3 {}
