@@ -1,0 +1,949 @@
+# ------------------------------------------------------------------------------
+# blocks.py    Block simulations that give the model its parameters
+# ------------------------------------------------------------------------------
+"""Parameters of the real-number model from runs of the loop fixture at one point.
+
+Every deck is benches/loop_fixture.spice with sources and analyses added, never
+leaves left out or reordered, so that every ngspice process of one mismatch
+sample draws the same devices.
+
+Static balance. With a servo holding out1, the current that the servo puts into
+sum1 is
+
+    I = -((Vrail - Vs) / Rin + (Vdac1 - Vs) / Rdac1 - Vs / Roff + Ileak)
+
+and the density is D = I0 / (I0 - I1) from the bit 0 and bit 1 states. Rin is
+read from the rail pin's current and Roff from the current that enters the
+offset chain at sum1, both at the node voltages of the run. At one level of
+sum1, a current into sum1 that no resistor carries (the gate current through
+vjoin1, the gain switches' gate current leaving the chain) cannot be told from
+a change of Roff by the balance alone, so the two entry currents do the
+separating and leak1 is what is left. Rdac1 and leak1 then follow from the bit 0
+and bit 1 states by least squares.
+
+Chain steps. One run at codes 0 and one at 63 give the voltage across each
+stage of both chains, so each stage's resistance with its segment in and with
+its bypass switch on. A bit's step is the difference of the two.
+
+Sessions. Several points share one ngspice process: alterparam, reset and
+option temp move it from point to point, and a process keeps its mismatch
+sample across them. Each operating point costs about 800 Newton iterations of
+gmin stepping, so the bit 1 state of every pair is reached by a DC sweep of
+the bit from the bit 0 state instead of an operating point of its own.
+"""
+
+import math
+import pathlib
+import re
+import subprocess
+from collections import defaultdict
+
+import numpy
+
+from measure import MeasurementError
+from measure.comparator import bit_delays, decisions
+from measure.loopgain import loop_gain, phase_margins
+from measure.trim import balance_density
+from measure.trim_drift import header_at
+from measure.waveform import falling_edges, read_columns, rising_edges, sample
+
+ROOT    = pathlib.Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "benches" / "loop_fixture.spice"
+
+NAMES = [
+    "temp", "vdd", "vref", "vcm",
+    "rin_zero", "rin_bit0", "rin_bit1", "rin_bit2", "rin_bit3", "rin_bit4", "rin_bit5",
+    "roff_zero", "roff_bit0", "roff_bit1", "roff_bit2", "roff_bit3", "roff_bit4", "roff_bit5",
+    "rdac1", "dac1_high", "dac1_low", "dac2_high", "dac2_low",
+    "dac1_rise_delay", "dac1_fall_delay", "dac_edge_time", "leak1",
+    "c1", "rz", "rbal", "ota1_gain", "ota1_gbw", "ota1_offset", "out1_min", "out1_max",
+    "r2", "r2g", "cff", "c2", "cd", "rd",
+    "ota2_gain", "ota2_gbw", "ota2_offset", "out2_min", "out2_max",
+    "comp_offset", "comp_hysteresis", "bit_delay", "noise_density",
+]
+STATIC_NAMES = [
+    "temp", "vdd", "vref", "vcm", "rin_zero", "roff_zero", "rdac1", "dac1_high", "dac1_low",
+    "dac2_high", "dac2_low", "leak1", "ota1_gain", "ota1_offset", "ota2_offset",
+] + [f"{chain}_bit{n}" for chain in ("rin", "roff") for n in range(6)]
+
+BITS            = 6
+MID_CODE        = 32
+FULL_CODE       = 63
+LOW_RAIL        = 0.7
+HIGH_RAIL       = 1.25
+STEP_RAIL       = 0.975
+OUT1_HELD       = 0.5
+OUT2_HELD       = 0.6
+PERIOD          = 125e-9
+NOISE_FREQUENCY = 31.25e3
+BALANCE_LIMIT   = 1e-4
+BIT_STEPS       = 4
+
+FAILURES = re.compile(r"(?mi)^\s*error\b|singular|no convergence|without convergence|timestep too small|aborted")
+
+
+class Parameters(dict):
+    """Parameter values by name, with the comment lines and checks of the runs that gave them."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.comments = []
+        self.checks = {}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+class Element:
+    def __init__(self, name, nodes, model, parameters):
+        self.name, self.nodes, self.model, self.parameters = name, nodes, model, parameters
+
+    @property
+    def resistor(self):
+        return self.model == "rppd"
+
+    @property
+    def capacitor(self):
+        return self.model in ("cap_cmim", "c")
+
+    @property
+    def negligible(self):
+        """Capacitors and the extraction's 1e15 Ohm ties, which carry no static current."""
+        return self.capacitor or self.model == "shunt"
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def spice_number(word):
+    """Value of a SPICE number with its scale suffix, or 0 for anything else."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", word.lower())
+    if not match:
+        return 0.0
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except ValueError:
+        return 0.0
+
+
+def read_subcircuit(text, name):
+    """(ports, elements) of one .subckt."""
+    ports, elements, inside = None, [], False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            if inside:
+                ports = words[2:]
+        elif keyword == ".ends":
+            if inside:
+                break
+        elif inside and not keyword.startswith("."):
+            nodes = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if len(nodes) < 2 + (keyword[0] == "x"):
+                raise MeasurementError(f"subcircuit {name}: unreadable line '{line}'")
+            if keyword[0] == "x":
+                elements.append(Element(keyword, nodes[:-1], nodes[-1], parameters))
+            elif keyword[0] == "c":
+                elements.append(Element(keyword, nodes[:2], "c", parameters))
+            elif keyword[0] == "r" and len(nodes) > 2 and spice_number(nodes[2]) >= 1e12:
+                elements.append(Element(keyword, nodes[:2], "shunt", parameters))
+            else:
+                elements.append(Element(keyword, nodes[:4] if keyword[0] == "m" else nodes[:2], keyword[0], parameters))
+    if ports is None:
+        raise MeasurementError(f"the netlist holds no subcircuit {name}")
+    return ports, elements
+
+
+def resistor_path(ports, elements, start, end):
+    """Groups of parallel rppd elements in series from `start` to `end`.
+
+    Every node on the way must carry only rppd elements, capacitors and the
+    extraction's 1e15 Ohm ties, and must not be a pin, so that the path is one
+    resistor and nothing else."""
+    touching = defaultdict(list)
+    for element in elements:
+        for node in element.nodes[:2] if element.negligible or element.resistor else element.nodes:
+            touching[node].append(element)
+
+    def onward(node, used):
+        groups = defaultdict(list)
+        for element in touching[node]:
+            if element.resistor and element not in used and node in element.nodes[:2]:
+                other = element.nodes[1] if element.nodes[0] == node else element.nodes[0]
+                groups[other].append(element)
+        return groups
+
+    found = []
+    for first, group in onward(start, []).items():
+        path, used, node = [group], list(group), first
+        while node != end:
+            others = [element for element in touching[node] if not (element.resistor or element.negligible)]
+            groups = onward(node, used)
+            if others or node in ports or len(groups) != 1:
+                break
+            node, group = next(iter(groups.items()))
+            path.append(group)
+            used += group
+        if node == end:
+            found.append(path)
+    if len(found) != 1:
+        raise MeasurementError(f"found {len(found)} resistor paths from {start} to {end}, expected one")
+    for group in found[0]:
+        for element in group:
+            if element.parameters.get("m", "1") not in ("1", "1.0"):
+                raise MeasurementError(f"rppd element {element.name} has m={element.parameters['m']}")
+    return found[0]
+
+
+def capacitors_between(elements, first, second):
+    chosen = [element for element in elements if element.capacitor and set(element.nodes[:2]) == {first, second}]
+    if not any(element.model == "cap_cmim" for element in chosen):
+        raise MeasurementError(f"no cap_cmim between {first} and {second}")
+    return chosen
+
+
+def resistance_query(instance, element):
+    return f"@n.{instance}.{element.name}.nr1[r_dc]"
+
+
+def capacitance_query(instance, element):
+    if element.model == "cap_cmim":
+        return f"@c.{instance}.{element.name}.c1[capacitance]"
+    return f"@c.{instance}.{element.name}[capacitance]"
+
+
+class Circuit:
+    """The nodes and elements of the two integrators that the runs read."""
+
+    def __init__(self, netlist_text):
+        ports1, elements1 = read_subcircuit(netlist_text, "integrator1")
+        ports2, elements2 = read_subcircuit(netlist_text, "integrator2")
+        nodes1 = {node for element in elements1 for node in element.nodes}
+        for node in [f"gain{n}" for n in range(1, BITS + 1)] + [f"offset{n}" for n in range(1, BITS + 1)]:
+            if node not in nodes1 or node in ports1:
+                raise MeasurementError(f"integrator1 has no inner node {node}")
+
+        # offset chain's first element, the one at sum1 not on Rdac1
+        dac_path = resistor_path(ports1, elements1, "dac1", "sum1")
+        at_sum1 = [element for element in elements1 if element.resistor and "sum1" in element.nodes[:2]
+                   and element not in dac_path[-1]]
+        if len(at_sum1) != 1:
+            raise MeasurementError(f"found {len(at_sum1)} rppd elements from sum1 into the offset chain")
+        self.roff_entry = at_sum1[0]
+        self.roff_node = [node for node in self.roff_entry.nodes[:2] if node != "sum1"][0]
+        if self.roff_node in ports1:
+            raise MeasurementError("the offset chain's first element ends on a pin")
+
+        self.resistors = {
+            "rz":   ("xintegrator1", resistor_path(ports1, elements1, "c1_bottom", "out1")),
+            "rbal": ("xintegrator1", resistor_path(ports1, elements1, "vref", "out1")),
+            "r2":   ("xintegrator2", resistor_path(ports2, elements2, "out1", "sum2")),
+            "r2g":  ("xintegrator2", resistor_path(ports2, elements2, "sum2", "vssa")),
+            "rd":   ("xintegrator2", resistor_path(ports2, elements2, "dac2", "direct")),
+        }
+        self.capacitors = {
+            "c1":  ("xintegrator1", capacitors_between(elements1, "sum1", "c1_bottom")),
+            "c2":  ("xintegrator2", capacitors_between(elements2, "out2", "sum2")),
+            "cff": ("xintegrator2", capacitors_between(elements2, "out1", "sum2")),
+            "cd":  ("xintegrator2", capacitors_between(elements2, "direct", "sum2")),
+        }
+
+    def state_values(self):
+        """Names and expressions read at every operating point of the static runs."""
+        values = {
+            "servo":        "limit * tanh(gm * v(filtered1) / limit)",
+            "rail_current": "-i(vrail_source)",
+            "roff_current": f"(v(sum1) - v(xintegrator1.{self.roff_node})) / "
+                            f"{resistance_query('xintegrator1', self.roff_entry)}",
+            "sum1":         "v(sum1)",
+            "vcm":          "v(vcm)",
+            "out1":         "v(out1)",
+            "dac1":         "v(dac1)",
+            "dac2":         "v(dac2)",
+            "vref":         "v(vref)",
+            "sum2":         "v(sum2)",
+            "out2":         "v(out2)",
+            "gate_current": "i(vjoin1)",
+        }
+        for n in range(1, BITS + 1):
+            values[f"gain_node{n}"] = f"v(xintegrator1.gain{n})"
+            values[f"offset_node{n}"] = f"v(xintegrator1.offset{n})"
+        return values
+
+    def saved_parameters(self):
+        """Device values that a DC sweep must keep per point."""
+        return [resistance_query("xintegrator1", self.roff_entry)]
+
+    def element_values(self):
+        values = {}
+        for name, (instance, path) in self.resistors.items():
+            for k, group in enumerate(path):
+                for j, element in enumerate(group):
+                    values[f"{name}_{k}_{j}"] = resistance_query(instance, element)
+        for name, (instance, elements) in self.capacitors.items():
+            for k, element in enumerate(elements):
+                values[f"{name}_{k}"] = capacitance_query(instance, element)
+        return values
+
+    def passives(self, record):
+        values = {}
+        for name, (_, path) in self.resistors.items():
+            values[name] = sum(1 / sum(1 / record[f"{name}_{k}_{j}"] for j in range(len(group)))
+                               for k, group in enumerate(path))
+        for name, (_, elements) in self.capacitors.items():
+            values[name] = sum(record[f"{name}_{k}"] for k in range(len(elements)))
+        return values
+
+
+# ------------------------------------------------------------------------------
+# Decks and their output
+# ------------------------------------------------------------------------------
+
+def fixture_deck(title, header, netlist, additions, control):
+    return "\n".join([f"* {title}", header.rstrip(), f".include {netlist}", f".include {FIXTURE}", *additions,
+                      ".control", "set numdgt=12", *control, ".endc", ".end", ""])
+
+
+def run_deck(folder, name, text, prefixes=()):
+    folder = pathlib.Path(folder)
+    for prefix in (name, *prefixes):
+        for suffix in (".txt", ".dat", ".log"):
+            for stale in folder.glob(f"{prefix}*{suffix}"):
+                stale.unlink()
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"cannot run ngspice: {error}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FAILURES.search(log):
+        raise MeasurementError(f"ngspice failed on {name}.sp, see {folder / name}.log")
+    return log
+
+
+def record_control(path, label, values):
+    """Control lines that write one record: a label line, then `name = value` lines."""
+    lines = [f"echo record {label} >> {path}"]
+    lines += [f"let {name} = {expression}" for name, expression in values.items()]
+    names = list(values)
+    for start in range(0, len(names), 8):
+        lines.append(f"print {' '.join(names[start:start + 8])} >> {path}")
+    return lines
+
+
+def read_records(path, names):
+    """{label: {name: value}} from the record lines of a run, every name present and finite."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    records, current = {}, None
+    for line in filter(str.strip, lines):
+        words = line.split()
+        if words[0] == "record" and len(words) == 2:
+            current = records.setdefault(words[1], {})
+            continue
+        if current is None or len(words) != 3 or words[1] != "=":
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+        try:
+            current[words[0]] = float(words[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable value in '{line}'") from None
+    if not records:
+        raise MeasurementError(f"{path}: no records")
+    for label, record in records.items():
+        if missing := [name for name in names if name not in record]:
+            raise MeasurementError(f"{path}: record {label} has no value for {', '.join(missing)}")
+        if not all(math.isfinite(record[name]) for name in names):
+            raise MeasurementError(f"{path}: record {label} holds a value that is not a number")
+    return records
+
+
+def state_control(rail, gain, offset, bit, vdd):
+    return [f"alter vrail_source dc = {rail}", f"alter vgain_code dc = {gain}",
+            f"alter voffset_code dc = {offset}", f"alter vbit dc = {bit * vdd}"]
+
+
+def state_label(rail, gain, offset, bit):
+    return f"{gain}_{offset}_{rail:g}_{bit}"
+
+
+# ------------------------------------------------------------------------------
+# Static balance
+# ------------------------------------------------------------------------------
+
+def static_states(codes):
+    """(rail, gain, offset, bit) of every operating point, and the codes that the network is read at."""
+    if codes is None:
+        reference = (MID_CODE, MID_CODE)
+        states = [(rail, MID_CODE, MID_CODE, bit) for rail in (LOW_RAIL, HIGH_RAIL) for bit in (0, 1)]
+        states += [(STEP_RAIL, code, code, bit) for code in (0, FULL_CODE) for bit in (0, 1)]
+    else:
+        reference = tuple(int(code) for code in codes)
+        if not all(0 <= code < 2 ** BITS for code in reference):
+            raise MeasurementError(f"trim codes {codes} out of range")
+        states = [(STEP_RAIL, *reference, bit) for bit in (0, 1)]
+    return states, reference
+
+
+def code_bits(code):
+    return [n for n in range(BITS) if code >> n & 1]
+
+
+def stage_resistances(state, chain):
+    """Resistance of each of a chain's six stages from the voltages across them."""
+    if chain == "rin":
+        nodes = [state["sum1"]] + [state[f"gain_node{n}"] for n in range(1, BITS + 1)]
+        current = state["rail_current"]
+    else:
+        nodes = [0.0] + [state[f"offset_node{n}"] for n in range(1, BITS + 1)]
+        current = state["roff_current"]
+    if not current > 0:
+        raise MeasurementError(f"no current through the {chain} chain")
+    return [(nodes[n + 1] - nodes[n]) / current for n in range(BITS)]
+
+
+def chain_steps(zero, full):
+    """Per-bit steps of both chains from the runs at codes 0 and 63."""
+    steps = {}
+    for chain in ("rin", "roff"):
+        lowest, highest = stage_resistances(zero, chain), stage_resistances(full, chain)
+        for n in range(BITS):
+            steps[f"{chain}_bit{n}"] = highest[n] - lowest[n]
+    return steps
+
+
+def fit_static(states, reference):
+    """Network, DAC, leakage and OTA figures from the operating points at the reference codes.
+
+    `states` maps (rail, gain, offset, bit) to the values of one run."""
+    held = [(key, state) for key, state in states.items() if key[1:3] == reference]
+    if not any(key[3] == 0 for key, _ in held) or not any(key[3] == 1 for key, _ in held):
+        raise MeasurementError(f"no bit 0 and bit 1 runs at codes {reference}")
+    for key, state in held:
+        if not (state["rail_current"] > 0 and state["roff_current"] > 0):
+            raise MeasurementError(f"rail or offset chain current is not positive at {key}")
+
+    rin = numpy.mean([(key[0] - state["sum1"]) / state["rail_current"] for key, state in held])
+    roff = numpy.mean([state["sum1"] / state["roff_current"] for key, state in held])
+
+    # OTA1's gain under its own load, from the servo's error at the two bits
+    gains = []
+    for (rail, gain, offset, bit), state in held:
+        if bit == 0 and (rail, gain, offset, 1) in states:
+            other = states[(rail, gain, offset, 1)]
+            step = (other["sum1"] - other["vcm"]) - (state["sum1"] - state["vcm"])
+            if step == 0:
+                raise MeasurementError("sum1 does not move with out1")
+            gains.append(-(other["out1"] - state["out1"]) / step)
+    ota1_gain = float(numpy.mean(gains))
+    if not ota1_gain > 1:
+        raise MeasurementError(f"OTA1 gain reads {ota1_gain:.4g}")
+
+    # Rdac1 and leak1 by least squares over the bit 0 and bit 1 runs
+    matrix = numpy.array([[state["dac1"] - state["sum1"], 1.0] for _, state in held])
+    target = numpy.array([-state["servo"] - (key[0] - state["sum1"]) / rin + state["sum1"] / roff for key, state in held])
+    (conductance, leak), *_ = numpy.linalg.lstsq(matrix, target, rcond=None)
+    if not conductance > 0:
+        raise MeasurementError(f"Rdac1 reads {1 / conductance if conductance else math.inf:.4g} Ohm")
+
+    def mean(name, bit=None):
+        return float(numpy.mean([state[name] for key, state in held if bit is None or key[3] == bit]))
+
+    vcm = mean("vcm")
+    offset1 = numpy.mean([state["sum1"] - vcm + (state["out1"] - OUT1_HELD) / ota1_gain for _, state in held])
+    return {
+        "rin": float(rin), "roff": float(roff), "rdac1": float(1 / conductance), "leak1": float(leak),
+        "vcm": vcm, "vref": mean("vref"),
+        "dac1_high": mean("dac1", 0), "dac1_low": mean("dac1", 1),
+        "dac2_high": mean("dac2", 1), "dac2_low": mean("dac2", 0),
+        "ota1_gain": ota1_gain, "ota1_offset": float(offset1),
+        "ota2_offset": mean("sum2") - vcm,
+        "gate_current": mean("gate_current"),
+    }
+
+
+def network(values, chain, code):
+    return values[f"{chain}_zero"] + sum(values[f"{chain}_bit{n}"] for n in code_bits(code))
+
+
+def model_density(values, rail, gain, offset, out1_levels):
+    """Density of the model's static balance, with out1 at the given levels for bit 0 and bit 1.
+
+    sum1 follows out1 through OTA1's finite gain about out1 = 0.5 V, as in the model."""
+    rin, roff = network(values, "rin", gain), network(values, "roff", offset)
+    currents = []
+    for dac, out1 in zip((values["dac1_high"], values["dac1_low"]), out1_levels):
+        sum1 = values["vcm"] + values["ota1_offset"] - (out1 - OUT1_HELD) / values["ota1_gain"]
+        currents.append(-((rail - sum1) / rin + (dac - sum1) / values["rdac1"] - sum1 / roff + values["leak1"]))
+    return balance_density(*currents)
+
+
+def balance_errors(values, states):
+    """{(rail, gain, offset): model density less the fixture's} at every pair of bit runs."""
+    errors = {}
+    for (rail, gain, offset, bit), state in states.items():
+        if bit == 0 and (rail, gain, offset, 1) in states:
+            other = states[(rail, gain, offset, 1)]
+            measured = balance_density(state["servo"], other["servo"])
+            errors[(rail, gain, offset)] = model_density(values, rail, gain, offset, (state["out1"], other["out1"])) - measured
+    return errors
+
+
+def static_values(states, reference, point, codes, steps):
+    """Static parameters from the runs' records, keyed by (rail, gain, offset, bit)."""
+    temp, vdd = point
+    fitted = fit_static(states, reference)
+    values = Parameters(temp=float(temp), vdd=float(vdd))
+    values.update({name: fitted[name] for name in ("vref", "vcm", "rdac1", "dac1_high", "dac1_low", "dac2_high",
+                                                   "dac2_low", "leak1", "ota1_gain", "ota1_offset", "ota2_offset")})
+    gain_code, offset_code = reference
+    if codes is None:
+        values.update(chain_steps(states[(STEP_RAIL, 0, 0, 0)], states[(STEP_RAIL, FULL_CODE, FULL_CODE, 0)]))
+        values.comments.append(f"chain steps from the voltage across each stage at codes 0 and {FULL_CODE}, "
+                               f"{temp:g} C and {vdd:g} V")
+    else:
+        if steps is None:
+            raise MeasurementError("held codes need the chain steps of a run with codes=None")
+        scale = fitted["rdac1"] / steps["rdac1"]
+        for chain in ("rin", "roff"):
+            for n in range(BITS):
+                values[f"{chain}_bit{n}"] = scale * steps[f"{chain}_bit{n}"]
+        values.comments.append(f"chain steps from the run at {steps['temp']:g} C and {steps['vdd']:g} V, "
+                               f"scaled by the ratio of Rdac1 here to Rdac1 there ({scale:.6f})")
+    values["rin_zero"] = fitted["rin"] - sum(values[f"rin_bit{n}"] for n in code_bits(gain_code))
+    values["roff_zero"] = fitted["roff"] - sum(values[f"roff_bit{n}"] for n in code_bits(offset_code))
+    values.comments.append(f"rin_zero and roff_zero set so that Rin and Roff at gain code {gain_code} and offset "
+                           f"code {offset_code} equal the values simulated at this point")
+    values.comments.append("Roff is read from the current entering the offset chain at sum1, so leak1 holds every "
+                           f"other current into sum1 (OTA1's gate alone {fitted['gate_current']:.3g} A)")
+
+    errors = balance_errors(values, states)
+    worst = max(errors.values(), key=abs)
+    values.checks.update(balance_error=worst, rin_at_codes=fitted["rin"], roff_at_codes=fitted["roff"])
+    values.comments.append(f"static balance of these values against the fixture's D = I0 / (I0 - I1): worst "
+                           f"{worst:+.2e} over {len(errors)} rail and code pairs")
+    if abs(worst) > BALANCE_LIMIT:
+        where = max(errors, key=lambda key: abs(errors[key]))
+        raise MeasurementError(f"the parameters miss the fixture's density by {worst:.2e} at {where[0]} V, "
+                               f"codes {where[1]} and {where[2]}")
+    return values
+
+
+def state_pairs(states):
+    """(rail, gain, offset) of every pair of bit 0 and bit 1 states, in planned order."""
+    pairs = []
+    for rail, gain, offset, _ in states:
+        if (rail, gain, offset) not in pairs:
+            pairs.append((rail, gain, offset))
+    return pairs
+
+
+def sweep_records(path, label_of_bit, values, vdd):
+    """A DC sweep of the bit from 0 to vdd, then a record at each end."""
+    control = [f"dc vbit 0 {vdd} {vdd / BIT_STEPS}"]
+    control += [f"let sweep_{name} = {expression}" for name, expression in values.items()]
+    for bit, index in ((0, 0), (1, BIT_STEPS)):
+        control += record_control(path, label_of_bit(bit), {name: f"sweep_{name}[{index}]" for name in values})
+    return control
+
+
+def static_control(circuit, path, states, vdd):
+    values = dict(circuit.state_values(), bit_level="v(bit_source)")
+
+    # A device query after a sweep reads the last point only, so the offset
+    # chain's entry resistance is saved at every point.
+    control = ["delete all", f"save all {' '.join(circuit.saved_parameters())}"]
+    for rail, gain, offset in state_pairs(states):
+        control += state_control(rail, gain, offset, 0, vdd)
+        control += sweep_records(path, lambda bit: state_label(rail, gain, offset, bit), values, vdd)
+    return control
+
+
+def read_static(circuit, path, states, vdd):
+    """{state: record} of a static run; each record must sit at its own end of the bit sweep."""
+    records = read_records(path, list(circuit.state_values()) + ["bit_level"])
+    found = {}
+    for state in states:
+        label = state_label(*state)
+        if label not in records:
+            raise MeasurementError(f"{path}: no record {label}")
+        if abs(records[label]["bit_level"] - state[3] * vdd) > 1e-6:
+            raise MeasurementError(f"{path}: record {label} was taken with the bit at {records[label]['bit_level']:.6g} V")
+        found[state] = records[label]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# AC, noise, output limits and element values
+# ------------------------------------------------------------------------------
+
+def read_ac(path, signals):
+    """Frequency and complex values of a wrdata file of `signals` complex vectors."""
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 3 * signals or table.shape[0] < 4:
+        raise MeasurementError(f"{path}: expected {3 * signals} columns of complex wrdata output")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not a number")
+    frequency = table[:, 0]
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequency does not rise")
+    return frequency, [table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2] for k in range(signals)]
+
+
+def crossover(frequency, gain):
+    """Lowest frequency at which the loop gain falls through unity, and its phase margin."""
+    return min(phase_margins(frequency, gain), key=lambda crossing: crossing[0])
+
+
+def read_noise(path):
+    """{name: density} from `print all` of a one-point noise run; names may hold spaces."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    values = {}
+    for line in filter(str.strip, lines):
+        if " = " not in line:
+            continue
+        name, _, value = line.rpartition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line '{line}'") from None
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if not (name in values and math.isfinite(values[name]) and values[name] > 0):
+            raise MeasurementError(f"{path}: no {name}")
+    return values
+
+
+def thermal_share(noise):
+    """Share of the output noise power that rppd elements' thermal noise makes."""
+    thermal = sum(value ** 2 for name, value in noise.items()
+                  if name.startswith("onoise_n.") and name.endswith(".nr1_body thermal noise"))
+    return thermal / noise["onoise_spectrum"] ** 2
+
+
+DYNAMIC_ADDITIONS = [
+    "vjoin1 sum1_amp sum1 dc 0 ac 0",
+    "ijoin1 0 sum1_amp dc 0 ac 0",
+    "vjoin2 sum2_amp sum2 dc 0 ac 0",
+    "ijoin2 0 sum2_amp dc 0 ac 0",
+    # A 1 Ohm here takes each servo out for the output limits; at 1e12 Ohm
+    # it only doubles the shunt that rshunt already puts on the node.
+    "rservo_off1 filtered1 0 1e12",
+    "rservo_off2 filtered2 0 1e12",
+]
+LIMITS = {"out1": "v(out1)", "out2": "v(out2)", "bit_level": "v(bit_source)"}
+
+
+def dynamic_control(circuit, label, vdd, codes):
+    gain_code, offset_code = codes
+    control = ["delete all"] + state_control(STEP_RAIL, gain_code, offset_code, 1, vdd)
+
+    # noise, DAC held at bit 1
+    control += ["alter vrail_source acmag = 1",
+                f"noise v(out1) vrail_source lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY} 1",
+                f"print all > {label}_noise.txt",
+                "alter vrail_source acmag = 0"]
+
+    # both loops, voltage and current injection
+    for n, nodes in ((1, "v(sum1) v(sum1_amp) v(out1) v(vcm)"), (2, "v(sum2) v(sum2_amp) v(out2) v(vcm)")):
+        control += [f"alter vjoin{n} acmag = 1", "ac dec 20 10 1g", f"wrdata {label}_voltage{n}.dat {nodes}",
+                    f"alter vjoin{n} acmag = 0", f"alter ijoin{n} acmag = 1", "ac dec 20 10 1g",
+                    f"wrdata {label}_current{n}.dat i(vjoin{n})", f"alter ijoin{n} acmag = 0"]
+
+    # element values, then both outputs driven to their limits
+    control += record_control(f"{label}_dynamic.txt", "elements", circuit.element_values())
+    control += ["alter rservo_off1 = 1", "alter rservo_off2 = 1"]
+    control += sweep_records(f"{label}_dynamic.txt", lambda bit: f"limits_{bit}", LIMITS, vdd)
+    return control + ["alter rservo_off1 = 1e12", "alter rservo_off2 = 1e12"]
+
+
+def dynamic_values(circuit, folder, label, vdd):
+    folder = pathlib.Path(folder)
+    values = Parameters()
+    noise = read_noise(folder / f"{label}_noise.txt")
+    values["noise_density"] = noise["inoise_spectrum"]
+    share = thermal_share(noise)
+    if not share > 0.01:
+        raise MeasurementError(f"rppd thermal noise makes {100 * share:.2g} % of the output noise")
+    values.checks["rppd_thermal_share"] = share
+
+    for n in (1, 2):
+        frequency, (summing, amplifier, output, common) = read_ac(folder / f"{label}_voltage{n}.dat", 4)
+        current_frequency, (probe,) = read_ac(folder / f"{label}_current{n}.dat", 1)
+        if not numpy.allclose(frequency, current_frequency):
+            raise MeasurementError(f"the two injection runs of OTA{n} hold different frequencies")
+        gain = loop_gain(summing, amplifier, -probe)
+        frequency_crossing, margin = crossover(frequency, gain)
+        values[f"ota{n}_gbw"], values.checks[f"ota{n}_phase_margin"] = float(frequency_crossing), float(margin)
+        values.checks[f"ota{n}_ac_gain"] = float(abs(output[0] / (common[0] - amplifier[0])))
+    values["ota2_gain"] = values.checks.pop("ota2_ac_gain")
+
+    records = read_records(folder / f"{label}_dynamic.txt", [])
+    for record, names in (("elements", circuit.element_values()), ("limits_0", LIMITS), ("limits_1", LIMITS)):
+        if record not in records or any(name not in records[record] for name in names):
+            raise MeasurementError(f"dynamic run wrote no complete record {record}")
+    for bit in (0, 1):
+        if abs(records[f"limits_{bit}"]["bit_level"] - bit * vdd) > 1e-6:
+            raise MeasurementError(f"the limits at bit {bit} were taken with the bit at "
+                                   f"{records[f'limits_{bit}']['bit_level']:.6g} V")
+    values.update(circuit.passives(records["elements"]))
+    low, high = records["limits_0"], records["limits_1"]
+    values["out1_min"], values["out1_max"] = low["out1"], high["out1"]
+    values["out2_min"], values["out2_max"] = high["out2"], low["out2"]
+    if not (values["out1_max"] > values["out1_min"] and values["out2_max"] > values["out2_min"]):
+        raise MeasurementError("an output does not swing both ways with its servo off")
+
+    values.comments.append(f"noise_density is inoise of .noise at {NOISE_FREQUENCY:g} Hz with the DAC held at bit 1, "
+                           "an estimate because ngspice has no periodic noise analysis "
+                           f"(rppd thermal noise {100 * share:.0f} % of the output noise power)")
+    values.comments.append("ota1_gbw and ota2_gbw are the loop gains' unity crossings in their integrators "
+                           "(voltage and current injection at sum1_amp and sum2_amp)")
+    values.comments.append("ota1_gain from the two bit states with out2 servo-held, so R2 loads out1 as in the loop")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Comparator and DAC edges
+# ------------------------------------------------------------------------------
+
+CLOCK_DELAY    = 50e-9
+TRACK_CYCLES   = 14
+FIRST_STEP     = 6e-3                   # out2 move a cycle at the start, V
+STEP_RATIO     = 0.78                   # each cycle's move over the one before
+BIT_PULSE      = 40e-9
+TRACK_LOAD     = 2.5e-12                # C2, which the tracking current charges
+DECISION_LOAD  = 45e-15                 # bit wire and the DAC's two input inverters
+MAXIMUM_STEP   = 5e-9
+
+
+def transient_schedule():
+    """End of the tracking, the tracking current's time constant and the bit's rise."""
+    track_end = CLOCK_DELAY + TRACK_CYCLES * PERIOD
+    decay = PERIOD / math.log(1 / STEP_RATIO)
+    return track_end, decay, track_end + 0.3 * PERIOD
+
+
+def trip_points(inputs, decided):
+    """out2 levels at which the decision flips up and down, each bracketed by every decision taken from one state.
+
+    From a 0, a decision of 1 puts the upward trip at or below out2 and a 0 puts it
+    above. From a 1, a 0 puts the downward trip above out2 and a 1 at or below it.
+    Each trip point is the middle of its tightest bracket."""
+    trips = []
+    for state in (False, True):
+        taken = [n for n in range(1, len(inputs)) if decided[n - 1] == state]
+        above = [inputs[n] for n in taken if decided[n]]
+        below = [inputs[n] for n in taken if not decided[n]]
+        if not above or not below:
+            raise MeasurementError("the tracking run never flips the decision both ways")
+        lower, upper = max(below), min(above)
+        if lower - upper > 1e-3:
+            raise MeasurementError(f"decisions from one state disagree by {1e3 * (lower - upper):.2f} mV")
+        trips.append(0.5 * (lower + upper))
+    return trips[0], trips[1]
+
+
+def edge_times(time, signal, start, high, low, rising):
+    """50 % crossing and 10-90 % time of the first edge of `signal` after `start`."""
+    span = high - low
+    if not span > 0:
+        raise MeasurementError("the DAC output does not swing")
+    finder = rising_edges if rising else falling_edges
+    window = time >= start
+    crossings = [finder(time[window], signal[window], low + share * span) for share in (0.1, 0.5, 0.9)]
+    if any(crossing.size == 0 for crossing in crossings):
+        raise MeasurementError("the DAC edge is not complete")
+    ten, half, ninety = (crossing[0] for crossing in crossings)
+    return half, abs(ninety - ten)
+
+
+# The tracking current is zero at the operating point, because the frozen servo
+# would otherwise take it up and cancel it for the whole run. Its supply is the
+# deck's parameter vdd, so that alterparam moves it with the point.
+def transient_additions():
+    _, decay, _ = transient_schedule()
+    current = TRACK_LOAD * FIRST_STEP / PERIOD
+    return [
+        f"cdecision decision 0 {DECISION_LOAD}",
+        f"btrack 0 sum2 i=(time < 1n ? 0 : {current} * exp(-time / {decay})) * tanh((v(decision) - {{vdd / 2}}) / 0.05)",
+    ]
+
+
+def transient_control(label, vdd, codes):
+    gain_code, offset_code = codes
+    _, _, bit_rise = transient_schedule()
+    stop = bit_rise + BIT_PULSE + 15e-9
+    signals = "v(clk) v(out2) v(decision) v(vref) v(bit) v(dac1)"
+    return ["delete all", f"save {signals}"] + state_control(STEP_RAIL, gain_code, offset_code, 0, vdd) + [
+        f"alter @vclk[pulse] = [ 0 {vdd} {CLOCK_DELAY} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD} ]",
+        f"alter @vbit[pulse] = [ 0 {vdd} {bit_rise} 100p 100p {BIT_PULSE} 1 ]",
+        f"tran 0.1n {stop} 0 {MAXIMUM_STEP}",
+        f"wrdata {label}_transient.dat {signals}",
+    ]
+
+
+def transient_values(folder, label, vdd, levels):
+    time, (clock, out2, decision, vref, bit, dac1) = read_columns(pathlib.Path(folder) / f"{label}_transient.dat", 6)
+    return comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels)
+
+
+def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels):
+    track_end, _, _ = transient_schedule()
+    values = Parameters()
+
+    # trip points from the tracking
+    edges, inputs, decided = decisions(time, clock, out2, decision, vdd)
+    tracked = edges < track_end
+    upward, downward = trip_points(inputs[tracked], decided[tracked])
+    reference = float(numpy.mean(sample(time, vref, edges[tracked])))
+    values["comp_offset"] = 0.5 * (upward + downward) - reference
+    values["comp_hysteresis"] = upward - downward
+
+    # The bit's own rise and fall delays differ; their mean is the bit delay and
+    # each difference goes into the DAC edge that follows, so that the model's
+    # clock-to-dac1 time is right for both edges.
+    tracking = time < track_end
+    rise, fall = bit_delays(time[tracking], clock[tracking], decision[tracking], vdd)
+    values["bit_delay"] = 0.5 * (rise + fall)
+
+    # DAC edges after the tracking
+    bit_rises = rising_edges(time, bit, vdd / 2)
+    bit_falls = falling_edges(time, bit, vdd / 2)
+    bit_rises, bit_falls = bit_rises[bit_rises > track_end], bit_falls[bit_falls > track_end]
+    if bit_rises.size != 1 or bit_falls.size != 1 or not bit_falls[0] > bit_rises[0]:
+        raise MeasurementError("the bit pulse does not rise and fall once")
+    high, low = levels
+    dac_fall, fall_edge = edge_times(time, dac1, bit_rises[0], high, low, rising=False)
+    dac_rise, rise_edge = edge_times(time, dac1, bit_falls[0], high, low, rising=True)
+    if dac_fall > bit_falls[0]:
+        raise MeasurementError("dac1 falls only after the bit has fallen again")
+    values["dac1_fall_delay"] = dac_fall - bit_rises[0] + rise - values["bit_delay"]
+    values["dac1_rise_delay"] = dac_rise - bit_falls[0] + fall - values["bit_delay"]
+    values["dac_edge_time"] = 0.5 * (fall_edge + rise_edge)
+    values.checks.update(bit_rise_delay=float(rise), bit_fall_delay=float(fall), dac1_fall_edge=float(fall_edge),
+                         dac1_rise_edge=float(rise_edge))
+    values.comments.append("comp_offset and comp_hysteresis from out2 tracking the threshold in steps shrinking "
+                           f"to {1e3 * FIRST_STEP * STEP_RATIO ** TRACK_CYCLES:.2f} mV a cycle; dac1 delays carry the "
+                           "bit's rise and fall delays less bit_delay")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Entry points
+# ------------------------------------------------------------------------------
+
+def characterize(header_text, netlist_path, folder, point, codes=None, dynamic=True, steps=None):
+    """Every parameter of the model at `point` (temp, vdd).
+
+    codes=None measures the chains stage by stage at mid code; held codes
+    (gain, offset) take the chain steps of `steps`, a codes=None result, scaled
+    to this point."""
+    return characterize_points(header_text, netlist_path, folder, [("point", point, codes, dynamic, steps)])["point"]
+
+
+def characterize_points(header_text, netlist_path, folder, requests):
+    """{label: parameters} of several points from one ngspice process.
+
+    A request is (label, point, codes, dynamic, steps) as for characterize;
+    steps may also name an earlier request of the same call."""
+    netlist_path = str(pathlib.Path(netlist_path).resolve())
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        circuit = Circuit(pathlib.Path(netlist_path).read_text())
+    except OSError as error:
+        raise MeasurementError(f"{netlist_path}: {error}") from None
+
+    plans = []
+    for label, point, codes, dynamic, steps in requests:
+        if not re.fullmatch(r"\w+", str(label)) or label in [plan[0] for plan in plans]:
+            raise MeasurementError(f"request label '{label}' must be one word and new")
+        states, reference = static_states(codes)
+        plans.append((label, tuple(float(value) for value in point), codes, dynamic, steps, states, reference))
+    if not plans:
+        raise MeasurementError("no point to characterize")
+
+    # one deck, every point in turn
+    dynamic = any(plan[3] for plan in plans)
+    additions = DYNAMIC_ADDITIONS + transient_additions() if dynamic else ["vjoin1 sum1_amp sum1 0", "vjoin2 sum2_amp sum2 0"]
+    control = ["let gm = servo_gm", "let limit = servo_limit"]
+    for number, (label, (temp, vdd), _, wanted, _, states, reference) in enumerate(plans):
+        if number:
+            control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        control += static_control(circuit, f"{label}_static.txt", states, vdd)
+        if wanted:
+            control += dynamic_control(circuit, label, vdd, reference) + transient_control(label, vdd, reference)
+    header = header_at(header_text, *plans[0][1])
+    deck = fixture_deck(f"loop fixture at {len(plans)} points", header, netlist_path, additions, control)
+    log = run_deck(folder, "blocks", deck, [f"{plan[0]}_" for plan in plans])
+    if dynamic and "Using KLU" in log:
+        raise MeasurementError("ngspice used KLU, which breaks .noise")
+
+    # parameters of each point
+    results = {}
+    for label, point, codes, wanted, steps, states, reference in plans:
+        if isinstance(steps, str):
+            if steps not in results:
+                raise MeasurementError(f"request {label} takes its chain steps from {steps}, which comes later or not at all")
+            steps = results[steps]
+        records = read_static(circuit, folder / f"{label}_static.txt", states, point[1])
+        values = static_values(records, reference, point, codes, steps)
+        if wanted:
+            levels = (values["dac1_high"], values["dac1_low"])
+            for part in (dynamic_values(circuit, folder, label, point[1]),
+                         transient_values(folder, label, point[1], levels)):
+                values.update(part)
+                values.comments += part.comments
+                values.checks.update(part.checks)
+        results[label] = values
+    return results
+
+
+def checked(values, names=NAMES):
+    if missing := [name for name in names if name not in values]:
+        raise MeasurementError(f"no value for {', '.join(missing)}")
+    if bad := [name for name in names if not math.isfinite(values[name])]:
+        raise MeasurementError(f"{', '.join(bad)} is not a number")
+    return values
+
+
+def write_parameters(values, path, comment_lines):
+    checked(values)
+    path = pathlib.Path(path)
+    comments = list(comment_lines) + list(getattr(values, "comments", []))
+    lines = ["# " + "-" * 78, f"# {path.name}    Model parameters from block simulations", "# " + "-" * 78,
+             "# Generated by model/blocks.py."]
+    lines += [f"# {line}" for line in comments]
+    lines += [f"{name:<18} {values[name]:.10g}" for name in NAMES]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def print_parameters(values, label):
+    checked(values, STATIC_NAMES)
+    if not re.fullmatch(r"[\w.-]+", str(label)):
+        raise MeasurementError(f"label '{label}' must be one word")
+    for name in NAMES:
+        if name in values:
+            print(f"parameter {label} {name} {checked(values, [name])[name]:.6g}")
