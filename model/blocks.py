@@ -736,6 +736,9 @@ BIT_PULSE      = 40e-9
 TRACK_LOAD     = 2.5e-12                # C2, which the tracking current charges
 DECISION_LOAD  = 45e-15                 # bit wire and the DAC's two input inverters
 MAXIMUM_STEP   = 5e-9
+RETRY_STEP     = 2.5e-9
+TRACK_SHIFT    = 16e-3                  # start offset of a second track, V
+OUT2_TARGET    = 0.6
 
 
 def transient_schedule():
@@ -791,17 +794,26 @@ def transient_additions():
     ]
 
 
-def transient_control(label, vdd, codes):
+def transient_control(label, vdd, codes, maximum_step=MAXIMUM_STEP, start_shift=0.0):
     gain_code, offset_code = codes
     _, _, bit_rise = transient_schedule()
     stop = bit_rise + BIT_PULSE + 15e-9
     signals = "v(clk) v(out2) v(decision) v(vref) v(bit) v(dac1)"
-    return ["delete all", f"save {signals}"] + state_control(STEP_RAIL, gain_code, offset_code, 0, vdd) + [
+    shifted = [f"alterparam out2_target={OUT2_TARGET + start_shift}", "reset"] if start_shift else []
+    restored = [f"alterparam out2_target={OUT2_TARGET}", "reset"] if start_shift else []
+    return ["delete all", f"save {signals}"] + shifted + state_control(STEP_RAIL, gain_code, offset_code, 0, vdd) + [
         f"alter @vclk[pulse] = [ 0 {vdd} {CLOCK_DELAY} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD} ]",
         f"alter @vbit[pulse] = [ 0 {vdd} {bit_rise} 100p 100p {BIT_PULSE} 1 ]",
-        f"tran 0.1n {stop} 0 {MAXIMUM_STEP}",
+        f"tran 0.1n {stop} 0 {maximum_step}",
         f"wrdata {label}_transient.dat {signals}",
-    ]
+    ] + restored
+
+
+def stuck_decision(folder, label):
+    """The decision that a track kept to its end, +1 for a one, -1 for a zero."""
+    time, (_, _, decision, _, _, _) = read_columns(pathlib.Path(folder) / f"{label}_transient.dat", 6)
+    track_end, _, _ = transient_schedule()
+    return 1 if numpy.interp(track_end, time, decision) > numpy.max(decision) / 2 else -1
 
 
 def transient_values(folder, label, vdd, levels):
@@ -888,20 +900,55 @@ def characterize_points(header_text, netlist_path, folder, requests):
     # one deck, every point in turn
     dynamic = any(plan[3] for plan in plans)
     additions = DYNAMIC_ADDITIONS + transient_additions() if dynamic else ["vjoin1 sum1_amp sum1 0", "vjoin2 sum2_amp sum2 0"]
-    control = ["let gm = servo_gm", "let limit = servo_limit"]
-    for number, (label, (temp, vdd), _, wanted, _, states, reference) in enumerate(plans):
-        if number:
-            control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
-        control += static_control(circuit, f"{label}_static.txt", states, vdd)
-        if wanted:
-            control += dynamic_control(circuit, label, vdd, reference) + transient_control(label, vdd, reference)
     header = header_at(header_text, *plans[0][1])
-    deck = fixture_deck(f"loop fixture at {len(plans)} points", header, netlist_path, additions, control)
-    log = run_deck(folder, "blocks", deck, [f"{plan[0]}_" for plan in plans])
-    if dynamic and "Using KLU" in log:
-        raise MeasurementError("ngspice used KLU, which breaks .noise")
 
-    # parameters of each point
+    def deck(maximum_step, shifts):
+        control = ["let gm = servo_gm", "let limit = servo_limit"]
+        for number, (label, (temp, vdd), _, wanted, _, states, reference) in enumerate(plans):
+            if number:
+                control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+            control += static_control(circuit, f"{label}_static.txt", states, vdd)
+            if wanted:
+                control += dynamic_control(circuit, label, vdd, reference)
+                control += transient_control(label, vdd, reference, maximum_step, shifts.get(label, 0.0))
+        return fixture_deck(f"loop fixture at {len(plans)} points", header, netlist_path, additions, control)
+
+    # A run is repeated once where a transient stopped with a timestep too small
+    # at the 5 ns ceiling (typical sample 30 at 0.43 us), at 2.5 ns, and where a
+    # comparator's offset lay beyond the track's reach (about 14 mV), with the
+    # track started 16 mV nearer to it. Either costs one more process.
+    maximum_step, shifts, notes = MAXIMUM_STEP, {}, []
+    for attempt in (1, 2):
+        try:
+            log = run_deck(folder, "blocks", deck(maximum_step, shifts), [f"{plan[0]}_" for plan in plans])
+        except MeasurementError:
+            stopped = (folder / "blocks.log").read_text() if (folder / "blocks.log").is_file() else ""
+            if attempt == 2 or not dynamic or "Timestep too small" not in stopped:
+                raise
+            (folder / "blocks.log").rename(folder / "first_blocks.log")
+            maximum_step = RETRY_STEP
+            notes.append(f"the transient stopped with a timestep too small at a {MAXIMUM_STEP * 1e9:g} ns ceiling "
+                         f"and was run again at {RETRY_STEP * 1e9:g} ns (first_blocks.log)")
+            continue
+        if dynamic and "Using KLU" in log:
+            raise MeasurementError("ngspice used KLU, which breaks .noise")
+        try:
+            return point_values(circuit, folder, plans, notes)
+        except MeasurementError as error:
+            if attempt == 2 or "never flips" not in str(error):
+                raise
+            for plan in plans:
+                if plan[3]:
+                    shifts[plan[0]] = -TRACK_SHIFT * stuck_decision(folder, plan[0])
+            (folder / "blocks.log").rename(folder / "first_blocks.log")
+            notes.append("the comparator's trip lay beyond the track's reach, so the track was run again from "
+                         "out2 " + ", ".join(f"{1e3 * shift:+g} mV" for shift in shifts.values()) + " off its level "
+                         "(first_blocks.log)")
+    raise MeasurementError("the block simulations did not finish in two runs")
+
+
+def point_values(circuit, folder, plans, notes):
+    """{label: parameters} from the records of one run of the deck."""
     results = {}
     for label, point, codes, wanted, steps, states, reference in plans:
         if isinstance(steps, str):
@@ -911,6 +958,7 @@ def characterize_points(header_text, netlist_path, folder, requests):
         records = read_static(circuit, folder / f"{label}_static.txt", states, point[1])
         values = static_values(records, reference, point, codes, steps)
         if wanted:
+            values.comments += notes
             levels = (values["dac1_high"], values["dac1_low"])
             for part in (dynamic_values(circuit, folder, label, point[1]),
                          transient_values(folder, label, point[1], levels)):

@@ -51,11 +51,13 @@ def characterize(environment, label, point, codes=None, dynamic=True, steps=None
 
 def merged(dynamic, static):
     """The point's static parameters over the corner's dynamic ones."""
-    values = dict(dynamic)
+    values = blocks().Parameters(dynamic)
     for name in blocks().STATIC_NAMES:
         if name not in static:
             raise MeasurementError(f"the static run gave no {name}")
         values[name] = static[name]
+    values.comments = [*getattr(static, "comments", []), *(line for line in getattr(dynamic, "comments", [])
+                                                          if line not in getattr(static, "comments", []))]
     return values
 
 
