@@ -6,7 +6,7 @@
 1 Design review findings
 =========================
 
-The plan was reviewed before circuit work by reviewers who saw only the specification and the plan. They worked concrete cases through it by hand and with small behavioural loop models, and reported faults that they could show. A second reading of the plan added one case (item 14). The table below gives each failing case, its severity, the fix taken into the design and the run that covers it. Where that run needs a part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before circuit work by reviewers who saw only the specification and the plan. They worked concrete cases through it by hand and with small behavioural loop models, and reported faults that they could show. A second reading of the plan added one case (item 14). The table below gives each failing case, its severity, the fix taken into the design and the run that covers it. Figures named in the table come from the clean-clone CI run that the README's results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -31,22 +31,22 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - At the fast RC corner out1 and out2 clipped and the SNDR fell to 43 to 56 dB.
      - Serious
      - tau1 = 5 Ts, tau2 = 2 Ts and a0 = 1.1 at typical (C1 = 8.6 pF, C2 = 2.5 pF, Cd = 0.275 pF). The first transistor runs with a DC rail still left both outputs out of range at fast_cold, so tau1 is now 8 Ts (C1 = 13.8 pF) and Cd is 0.172 pF, which keeps the loop filter's ratios and scales both swings by 1 / 1.6.
-     - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` on the conversion bench at every corner. ``sndr`` needs the model, which is not built yet.
+     - The rows ``out1_low``, ``out1_high``, ``out2_low`` and ``out2_high`` on the conversion bench at every corner, and ``sndr`` on the model at every corner (CI: 68.7 to 75.5 dB).
    * - 4
      - Series trim switches gave a 5.1 mV step at the mid-code carry and 1.8 mV of drift.
      - Serious
      - Every code step within 0.5 LSB with the switches in, chain drift limits of 40 Ohm (gain) and 15 Ohm (offset), segments from matched rppd units.
-     - ``trim_range`` with the rows ``gain_chain_step`` and ``offset_chain_step`` at every corner. ``accuracy_after_trim`` needs the model, which is not built yet.
+     - ``trim_range`` with the rows ``gain_chain_step`` and ``offset_chain_step`` at every corner, and ``accuracy_after_trim`` on the model at typical, slow_hot and fast_cold with 30 samples each.
    * - 5
      - The after-trim budget summed to 4.1 mV against 4 mV.
      - Serious
      - The budget is summed linearly and closes at 3.5 mV with the switch limits of item 4 and an OTA1 offset sigma of 0.35 mV.
-     - ``accuracy_after_trim`` at three process corners, not built yet.
+     - ``accuracy_after_trim`` (bench ``model_trim``) at typical, slow_hot and fast_cold with 30 samples each. CI: -3.35 and -2.83 mV at typical and slow_hot, and -5.15 mV at fast_cold, where the row is missed at 110 C and 1.32 V (design failure 1.29, in ``signoff/pending``).
    * - 6
      - A 384-cycle count carries the first integrator's end states, which alone use 0.008 of the 0.01 agreement limit.
      - Serious
-     - The agreement row compares charge-balance densities over 32 + 96 cycles.
-     - ``model_agreement`` and the tests of its density measurement, not built yet.
+     - The agreement row compares charge-balance densities over 32 + 192 cycles (one count is 0.0052 of density there, item 2.5).
+     - ``model_agreement`` at every corner over 32 + 192 cycles (CI: -0.00045 to 0.00053), and the tests of ``measure/bitstream.py``.
    * - 7
      - A 416-cycle transient takes 11.8 CPU minutes, so CI overran its estimate.
      - Serious
@@ -56,7 +56,7 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - An all-ones bitstream sums to 2^21 and wraps to code 0.
      - Serious
      - 22-bit registers and a code saturated at 65535.
-     - ``decimator_bench``, not built yet.
+     - ``decimator_bench`` (all ones, all zeros, alternating bits, and an overload released back to the model's stream, each word bit-exact against the bench's own convolution), 0 failures of 39,676 checks in CI. The planted fault ``saturation_off_by_one`` (> in place of >=) wraps every all-ones word to 0 and is caught by it.
    * - 9
      - Each 1 % of gain trim moves the mid-scale error by 6.75 mV, so a sample at both limits needs 42 mV of offset reach.
      - Minor
@@ -81,7 +81,7 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - Resistor noise rises by 1.1 dB at 110 C.
      - Minor
      - None needed, about 75 dB SNR remains.
-     - ``sndr`` on the model, not built yet.
+     - ``sndr`` on the model at every corner. Its noise source is sized from ``.noise`` of integrator1 with its input network at each corner, an estimate (155 nV/rtHz at typical).
    * - 14
      - With out1 centred at 0.5 V, OTA1 sources 2 uA into R2, which needs 2.5 mV at sum1 (12 mV at the rail) and drifts by 3.4 mV as gm falls at 110 C.
      - Serious
@@ -112,7 +112,7 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - A behavioural loop matched the transistors only with about 0.2 Ts of delay beyond the DAC's half cycle, which cost 8 to 10 dB of SQNR at the fast RC corner.
      - Serious
      - The bench ``integrator_delay`` measured 0.20 to 0.33 Ts to out1's change of slope. Its cause is the feed-through zero of the single-stage integrator rather than OTA1's bandwidth, and a 2 kOhm RZ in series with C1 brought it to -0.023 to +0.055 Ts. The behavioural loop carries the measured lag and both OTAs' poles.
-     - The row ``out1_delay`` (within 0.1 Ts, bench ``integrator_delay``) at every corner, and ``out2_delay`` as a printed stretch row. ``model_agreement`` needs the model, which is not built yet.
+     - The row ``out1_delay`` (within 0.1 Ts, bench ``integrator_delay``) at every corner, and ``out2_delay`` as a printed stretch row. The model takes OTA1's and OTA2's crossovers in their integrators and the bit's and dac1's measured delays from block simulations at each corner, and ``model_agreement`` compares it with the transistors at every corner (CI: within -0.00045 to 0.00053).
    * - 2.3
      - With 0.7 Ts of DAC delay the behavioural loop settled into several steady cycles for one input, with out2 peaks from 0.75 to 1.08 V.
      - Serious
@@ -122,12 +122,12 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - At the ff process the static offset at 0.975 V moved from 1.77 to 10.06 mV with supply and temperature, which leaves -3.1 to +6.4 mV after a trim at 27 C and 1.2 V.
      - Serious
      - The ON gain switches' gate current was 37 nA at 27 C and 1.2 V and 117 nA at 110 C and 1.32 V. Their drivers now run from a level of vref + 0.35 V, which brings the total into sum1 to 5.2 and 7.5 nA and the leakage drift to 0.41 mV rail-referred. OTA1's own offset drift, about 1.8 mV at the rail at the ff process, remains (design failure 1.16).
-     - The row ``static_error_after_trim`` (bench ``trim_drift``, within 3 mV) at every corner. ``accuracy_after_trim`` needs the model, which is not built yet.
+     - The row ``static_error_after_trim`` (bench ``trim_drift``, within 3 mV) at every corner, and ``accuracy_after_trim`` on the model, which is missed at fast_cold (-5.15 mV at 110 C and 1.32 V, design failure 1.29).
    * - 2.5
      - Over 96 cycles one count is 0.0104 of density, a rising-edge read of out1 leaves half a DAC pulse in flight at each end, and converting with the nominal tau1 misreads out1's change.
      - Serious
      - The charge-balance density reads out1 at the falling edges and converts its change with the slope step fitted in the same run, against each pulse's bit and the two before it, because OTA1's lag carries part of each pulse into the next cycles.
-     - The tests of ``measure/bitstream.py`` (known answer, lag, factor of 2 in tau1, inverted out1, alternating bits, missing column), and ``balance_density_error`` printed by ``conversion`` and ``swing``. ``model_agreement`` needs the model, which is not built yet.
+     - The tests of ``measure/bitstream.py`` (known answer, lag, factor of 2 in tau1, inverted out1, alternating bits, missing column), and ``balance_density_error`` printed by ``conversion`` and ``swing``. ``model_agreement`` applies the same estimator to the model's out1 and bits and to a transistor run of 32 + 32 + 192 cycles at 0.7 and 1.25 V at every corner (CI: within -0.00045 to 0.00053 against +-0.01).
    * - 2.6
      - Raising C2 to take the scale would take OTA2's margin from 65 to about 53 degrees.
      - Minor

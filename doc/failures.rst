@@ -171,3 +171,59 @@ The coefficient sweep rejects a ratio set that settles into more than one steady
 --------------------------
 
 The clean-clone CI with integrator1 extracted took 43 minutes and 292 CPU minutes on 8 cores, against an aim of about 30. The nine conversion runs of 480 cycles and the eight swing runs of 256 cycles took about three quarters of the CPU, at 1.3 to 1.6 s a cycle for 171 PSP transistors. On a 64-cycle cut at typical, neither the KLU solver (8 % faster) nor reltol = 1e-3 (a third faster, but out2's peak moved by 6 mV) was taken. A 2 ns ceiling on the time step in place of 1 ns moved no printed figure by more than 0.2 mV and saved 9 %, and the start-up of item 1.5 was halved to 32 cycles. The static trim benches (trim_steps about 5 CPU minutes a corner, trim_range and comparator about 40 and 28 s a sample) were left as they are. The next clean-clone CI, with the comparator also run at the four corners, took 23.5 minutes and 160 CPU minutes, 116 of them in the whole-circuit transients (about 9.5 CPU minutes a conversion run). The earlier run's 43 minutes were also stretched by the crossed-corner runs beside it at the lowest priority, so the two figures do not measure the two changes alone.
+
+1.26 dac1's edges skewed by the bit
+------------------------------------
+
+The model's block simulations read dac1's delay, from the bit's 50 % crossing with the bit's own rise and fall difference included, at 331 ps rising and 194 ps falling at typical (137 ps apart) and 221 and 143 ps at fast_cold, against 100 ps. In the model this skew gave a second harmonic at -66.9 dBc and an SNDR of 66.3 dB at typical, and 74.9 dB with both delays set to their mean (model_spectrum by hand). The DAC on its own was matched (262 and 263 ps from the bit at typical). The comparator's flip-flop lets the bit fall later than it rises, 539 against 403 ps after the falling clock edge at typical and 851 against 612 ps at slow_cold. The dac1 predriver chain is now skewed so that dac1 rises about 150 ps sooner after the bit than it falls. A transient of the comparator driving feedback_dac with its loads (outside CI) then read the skew, timed from the clock, at -17, -52, +70 and -26 ps at typical, slow_hot, slow_cold and fast_cold. About 120 ps between slow_cold and slow_hot remained with every sizing tried, because M1P's vref gate drive slows the rise in the cold, so the skew is centred between them. A predriver for M1N supplied from vref made the slow_cold fall 2.35 ns long and was dropped. The conversion at typical after the change gave density errors of 0.0000, -0.0005 and -0.0005 at 0.7, 1.0 and 1.25 V (signoff sim, conversion, typical).
+
+1.27 The model's swings narrower than the transistors'
+-------------------------------------------------------
+
+The model holds each OTA as one pole about its operating level, with its DC gain, crossover, offset and output limits. Over 384 counted cycles its out1 and out2 reach 5 to 11 mV less far than the transistor conversion does, and its runs are a bit shorter (5 ones at 1.25 V against 6, 4 zeros at 0.7 V against 5, typical). The figures below come from the agreement test program run by hand with the corner parameters of the model benches, against the CI conversion figures of the previous revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out1, model
+     - out1, transistors
+     - out2, model
+     - out2, transistors
+   * - typical
+     - 0.451 to 0.549 V
+     - 0.446 to 0.555 V
+     - 0.468 to 0.737 V
+     - 0.460 to 0.743 V
+   * - fast_cold
+     - 0.440 to 0.561 V
+     - 0.432 to 0.568 V
+     - 0.448 to 0.753 V
+     - 0.442 to 0.764 V
+
+The lag that a one-pole OTA leaves out, OTA1's second pole and the fold node's slewing at each DAC edge, is the likely share. The DC density, which the agreement row compares, does not depend on it. The swing rows therefore stay on the transistor benches, and the model is not used to judge swing margins. The charge-balance estimator fits tau1 at 8.84 Ts from the model and 9.04 Ts from the transistors at typical, against 8.0 nominal, and each side converts with its own fit.
+
+1.28 model_trim's CPU time
+---------------------------
+
+The first cut of model_trim took about 1.6 CPU minutes a run, about 150 CPU minutes for its 90 runs in CI. The held-code points now share one ngspice process, which moves between them with alterparam, reset and option temp. Under a mismatch header an OTA's input error was identical with one process and with separate processes, as signoff's documentation says for alterparam and reset. The bit-1 state of each pair is reached by a DC sweep of the bit from the bit-0 operating point (about 130 Newton iterations against 840 for a fresh operating point), and the sweep reads one word a level. A side-by-side run of the bench command took 80 against 102 CPU seconds, and no figure moved by more than 0.054 mV. The aim of about a minute a run is not met. The Icarus sweep (about 24 s, 10 us a step) and the trim point's dynamic set (about 30 s, most of it the 14-cycle comparator track) remain. A shorter comparator track failed the block tests' hysteresis case and was not taken.
+
+1.29 Error after trim at the ff process, 110 C and 1.32 V (open)
+-----------------------------------------------------------------
+
+The model misses accuracy_after_trim at fast_cold only. Over its 30 samples the worst error is -1.84 to -5.15 mV, always at 110 C and 1.32 V, against -3.35 mV at typical and -2.83 mV at slow_hot (CI). In one run at fast_cold without mismatch (-4.6 mV), each parameter group was moved alone from the trim point's value to that of 110 C and 1.32 V in the static charge balance. OTA1's input offset, read at out1 = 0.5 V, moved from 0.24 to 0.77 mV, which is -2.6 mV at the rail (item 1.16). The resistor ratios gave about -2 mV together: from 27 to 110 C Rdac1 rose by 1.56 %, Rin by 1.51 % and Roff by only 1.20 %. Roff is read from the current that enters the offset chain, so any current that leaves the chain's inner nodes lowers it. Conduction of the chain's OFF switches across their segments at the hot ff process is the likely cause, but no simulation has shown it yet. The leakage into sum1 added +0.26 mV. Attempts so far are the gain switches' gate level (item 1.9), and longer cascodes and a higher fold node in OTA1 (item 1.16). The two terms would be taken out in integrator1, which is drawn, so the fix also means a new layout. The row stays in `signoff/pending` with its figure.
+
+1.30 CI over its time aim
+--------------------------
+
+With the model and the decimator in place the clean-clone CI took 52 minutes and 366 CPU minutes on 8 cores, against an aim of about 30. model_trim's 90 runs took about 1.4 CPU minutes each (item 1.28), the four model_agreement runs about 12 each, of which their two transistor runs of 256 cycles take most, and the whole-circuit transients of the conversion and swing benches as before. No bench was shortened below what its row needs.
+
+1.31 Block simulations that stopped in some samples
+----------------------------------------------------
+
+In the first CI with the model, 4 of model_trim's 90 runs gave no value. In three of them the comparator's trip lay beyond the reach of the track that finds its offset (at typical sample 6 out2 was still -13.3 mV from vref with the decision unchanged after 14 cycles, where the track starts in steps of 6 mV that shrink by 0.78 a cycle). In the fourth (typical sample 30) ngspice stopped the transient with a timestep too small at 0.43 us and a 5 ns ceiling. A larger first step or faster shrink of the track failed the block tests' hysteresis cases, so the track keeps its steps. A run now repeats once: with the track started 16 mV nearer to the trip, or with a 2.5 ns ceiling (the stopped sample then finished, at 40 against 28 CPU seconds). The parameter file says when a run was repeated. The four runs then gave -2.65, -3.09, -2.48 and -1.92 mV (typical samples 6 and 30, slow_hot samples 6 and 21, by hand on the CI's netlists and headers).
+
+1.32 Tool traps met with the model and the decimator
+-----------------------------------------------------
+
+Icarus 13 gets $isunknown of a concatenation wrong (it returned 1 for {16'h0001, 1'b1}), so the reset testbench tests each output on its own. The installed OpenSTA works with scenes, and report_worst_slack takes no -corner, so the flow reads each corner's slack with report_checks -scenes. A call of $dist_normal cost about a third of a model step in vvp, so the model draws its noise from a seeded table.

@@ -1,0 +1,316 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the bosrailmeter rail telemetry macro
+.. ------------------------------------------------------------------------------
+
+==========================================
+bosrailmeter rail telemetry macro
+==========================================
+
+1 Description
+=============
+
+bosrailmeter digitizes the core rail of an AI accelerator (0.6 to 1.3 V) in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, turns the rail into a one-bit stream whose density is nominally D = Vrail - 0.45 V, and a sinc3 decimator by 128 turns the stream into a 16-bit code at 62.5 kS/s with code / 65536 = D. The modulator runs from its own 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C. A 0.6 V reference, a 10 uA bias current and the clock come from outside. Two 6-bit trim words set the gain and the offset, and a two-point production trim at 27 C and 1.2 V brings the error within 4 mV.
+
+The rail drives a resistor into the virtual ground of an active-RC integrator with a folded-cascode OTA, and a second active-RC integrator with a two-stage Miller OTA follows it. A StrongARM comparator decides on the rising clock edge, a flip-flop retimes the decision on the falling edge, and an NRZ resistor DAC switched between vref and ground feeds it back. A capacitor from a second DAC output into the second integrator compensates the half-cycle loop delay. Both integrators hold a virtual ground of vref / 2, so the density follows vref and not the supply. The continuous-time input needs no anti-aliasing filter, because the loop filter itself rejects rail noise near multiples of the clock.
+
+2 Pins
+======
+
+The macro's pins are listed below. Digital pins swing from vssa to vdda.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 44
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdda, vssa
+     - supply
+     - 1.08 to 1.32 V
+     - analog supply and ground
+   * - rail
+     - analog in
+     - 0.6 to 1.3 V
+     - sensed rail. Only rppd resistors touch it, so it may exceed vdda.
+   * - vref
+     - analog in
+     - 0.6 V, source of 10 Ohm or less
+     - DAC level, virtual ground tap, comparator threshold. Load about 9 uA.
+   * - ibias
+     - current in
+     - 10 uA
+     - bias current, sunk into an NMOS diode
+   * - clk
+     - digital in
+     - 8 MHz, 50 % duty
+     - modulator and decimator clock
+   * - trim_gain[5:0], trim_offset[5:0]
+     - digital in
+     - static
+     - trim words, 100000 before trim
+   * - bitstream
+     - digital out
+     - 8 MHz
+     - 1 when out2 was above vref, changes on the falling clk edge
+
+The decimator is placed in the digital domain at 1.2 V and has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - the modulator's clock. bitstream is sampled on the rising edge, half a cycle after it changes.
+   * - rst_n
+     - in
+     - reset, asserted asynchronously and released on the clock
+   * - bitstream
+     - in
+     - the modulator's output
+   * - code[15:0]
+     - out
+     - D x 65536, saturated at 65535. It holds its value between words and is 0 before the first word.
+   * - code_valid
+     - out
+     - one clock cycle high with each new word, every 128 cycles, from the third word after reset
+
+3 Operation
+===========
+
+After vdda, vref and ibias are up and the clock runs, the loop reaches its steady pattern within about 26 cycles at every corner. The decimator's first valid word follows 387 rising clock edges after rst_n is released, once the filter holds 382 bits of stream, and a new word follows every 128 cycles (16 us). A step of the rail has fully reached the code by the fourth word after it, because each word weighs the last 382 bits.
+
+The code reads the rail as
+
+    Vrail = code / 65536 + 0.45 V
+
+with the trim words set as in section 4. An all-ones stream (a rail at or above about 1.45 V) reads 65535 and never wraps.
+
+4 Trim procedure
+================
+
+The trim is taken once in production test at 27 C with vdda at 1.2 V, and the two words are then held in every condition. The steps follow.
+
+1. Set trim_gain and trim_offset to 100000 (32).
+2. Apply 0.7 V to rail, let three words pass, and average the next eight codes. This gives D_low = code / 65536.
+3. Do the same at 1.25 V for D_high.
+4. Compute the slope S = (D_high - D_low) / 0.55 V.
+5. The gain word is G = 32 + round((S - 1) / 0.001587), limited to 0 to 63. One gain step adds 192 Ohm to the 121 kOhm input resistor, which lowers the slope by 0.159 %.
+6. The density at 0.975 V with that gain word is predicted as
+
+       D_mid = D_low + 0.275 S + 0.675 S (1 / (1 + 0.001587 (G - 32)) - 1)
+
+   because the gain trim pivots at the virtual ground of 0.3 V.
+7. The offset word is O = 32 - round((D_mid - 0.525) / 0.001434), limited to 0 to 63. One offset step moves the density by 0.001434 (1.43 mV at the rail).
+8. Write G and O to trim_gain and trim_offset.
+
+Only the nominal step sizes enter the arithmetic, so a sample's own chain steps appear in its error after trim. The test program model_trim follows these steps on the model, and the static bench trim_drift follows them on the transistors' operating points.
+
+5 Characteristics
+=================
+
+The figures below come from the clean-clone CI run named in section 7. Each names its bench and its source. Transistor figures simulate the extracted integrator1 with the other leaves on their schematics, and model figures run the real-number model with parameters from block simulations of the same netlists at the same corner. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
+
+5.1 Accuracy
+------------
+
+The error before trim is read at mid codes at 27 C and 1.2 V, and the error after trim with the words of section 4 held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter (bench, source)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - Gain error before trim, 30 samples (trim_range, transistors)
+     - -0.27 to 0.44 %
+     -
+     -
+     -
+     - +-4 %
+   * - Offset error at 0.975 V before trim, 30 samples (trim_range, transistors)
+     - -5.34 to 2.90 mV
+     -
+     -
+     -
+     - +-15 mV
+   * - Gain and offset error before trim, no mismatch (trim_drift, transistors)
+     - 0.05 %, -0.98 mV
+     - 0.15 %, -1.63 mV
+     - 0.15 %, -1.63 mV
+     - -0.02 %, -0.23 mV
+     -
+   * - Gain and offset error before trim, 30 samples (model_trim, model)
+     - -0.27 to 0.45 %, -5.95 to 3.17 mV
+     - -0.17 to 0.55 %, -6.51 to 2.73 mV
+     -
+     - -0.33 to 0.38 %, -5.19 to 3.78 mV
+     -
+   * - Static error after trim at the corner's own point (trim_drift, transistors)
+     - 0.63 mV
+     - 0.19 mV
+     - 0.74 mV
+     - -0.49 mV
+     - +-3 mV, own row
+   * - Error after trim over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C, 30 samples (model_trim, model)
+     - -3.35 to 1.65 mV
+     - -2.83 to 1.65 mV
+     -
+     - -5.15 to -1.84 mV (missed)
+     - +-4 mV
+   * - Density error, 384 cycles, at 0.7 / 1.0 / 1.25 V (conversion, transistors)
+     - 0.0000 / -0.0005 / -0.0005
+     - -0.0026 / - / -0.0031
+     - -0.0026 / - / -0.0005
+     - -0.0026 / - / -0.0005
+     - 0.01 typical, 0.015
+   * - Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement)
+     - -0.00045
+     - 0.00003
+     - 0.00053
+     - 0.00012
+     - +-0.01
+
+The error after trim is missed at fast_cold, always at 110 C and 1.32 V, where OTA1's offset drift and a drift of the resistor ratios add up. Its worst sample reads -5.15 mV there. The first curve of section 6 shows it over the rail.
+
+5.2 Dynamic performance
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter (bench, source)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - SNDR in 31.25 kHz, -6 dBFS tone (model_spectrum, model)
+     - 74.9 dB
+     - 68.7 dB
+     - 68.8 dB
+     - 75.5 dB
+     - 62 dB, 70 dB stretch
+   * - 7.99 MHz tone below an equal in-band tone (model_alias, model)
+     - 77.7 dB
+     - 74.8 dB
+     - 77.4 dB
+     - 79.6 dB
+     - 40 dB
+   * - Rail-referred noise density at 31.25 kHz, an estimate from .noise (model_spectrum's block simulation)
+     - 155 nV/rtHz
+     - 186 nV/rtHz
+     - 153 nV/rtHz
+     - 140 nV/rtHz
+     -
+   * - dac1 skew, rise minus fall delay from the falling clock edge (model_spectrum's block simulation)
+     - -22 ps
+     - -62 ps
+     - +64 ps
+     - -31 ps
+     - 100 ps, plan
+
+ngspice has no periodic noise analysis, so the model's noise is drawn from a seeded source whose density comes from .noise of integrator1 with its input network at the corner. The SNDR figures include that estimate.
+
+5.3 Supply, load and stability
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Parameter (bench, source)
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Limit
+   * - Analog supply current, decimator excluded (conversion, transistors)
+     - 0.257 mA at 1.0 V
+     - 0.249 mA at 1.25 V
+     - 0.253 mA at 1.25 V
+     - 0.261 mA at 1.25 V
+     - 1.0 mA at typical
+   * - Rail current at 1.3 V, gain word 000000 (rail_load, transistors)
+     - 8.68 uA
+     - 7.77 uA
+     - 7.93 uA
+     - 9.67 uA
+     - 10 uA, stretch
+   * - OTA1 phase margin in the loop (stability_integrator1, transistors)
+     - 61.3 deg
+     - 64.2 deg
+     - 60.2 deg
+     - 60.9 deg
+     - 55 deg
+   * - OTA1 phase margin, integrator1 alone (signoff/integrator1.toml, extracted)
+     - 59.4 deg
+     - 61.6 deg
+     - 57.3 deg
+     - 60.1 deg
+     - 55 deg
+   * - OTA2 phase margin (stability_integrator2, transistors)
+     - 82.6 deg
+     - 82.7 deg
+     - 87.1 deg
+     - 80.0 deg
+     - 55 deg
+
+5.4 Decimator
+-------------
+
+The decimator was run through its Icarus testbenches and the stock OpenROAD flow for sg13g2_stdcell at 8 MHz, with the slow and fast Liberty corners and a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Parameter (bench)
+     - Figure
+     - Limit
+   * - Failed checks of 39,676 in the self-checking bench (decimator_bench)
+     - 0
+     - 0
+   * - Unknown output bits after each reset (decimator_reset)
+     - 0
+     - 0
+   * - Routing violations (decimator_flow)
+     - 0
+     - 0
+   * - Worst setup and hold slack (decimator_flow)
+     - 48.43 ns, 0.10 ns
+     - 0 ns
+
+6 Curves
+========
+
+The curves below are generated by ``make plots`` (doc/plots.py) from the tables of the CI run named in section 7, and committed.
+
+The first shows the model's error after trim against the rail. Each band spans every mismatch sample of its corner and every supply and temperature point that the test program reads with the words held.
+
+.. image:: error_after_trim.png
+
+The second is the model's output spectrum for a -6 dBFS tone at typical, over 65,536 bits with a Blackman-Harris window.
+
+.. image:: spectrum.png
+
+The drawn first integrator follows (``make picture``). Its rail, DAC and offset resistors lie in one common-centroid rppd row with dummies at both ends, OTA1's input pair is a cross-coupled quad inside a guard ring, and C1 is four equal cap_cmim units.
+
+.. image:: integrator1_layout.png
+
+7 Sources of the figures
+========================
+
+Every figure of section 5 comes from the clean-clone run of `.ci/run` that the README's results table gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``. Its tables are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The exceptions are named where they stand: the noise densities come from the block simulations of the model benches in that run. The model's figures are model figures, the transistor figures come from the schematics of bias, integrator2, comparator and feedback_dac with the extracted integrator1, and the stability of integrator1 alone and its area come from its extracted layout.
+
+The model benches run their own block simulations at each corner and sample, one ngspice process each, and print every parameter that the model takes. The words, readings and parameters of each model_trim run are in its command.log. A run whose transient stopped early or whose comparator track did not reach the trip was repeated once, and its parameter file says so.

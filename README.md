@@ -1,6 +1,6 @@
 # bosrailmeter
 
-bosrailmeter is a rail-telemetry macro for an AI accelerator in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, digitizes the core rail (0.6 to 1.3 V) into a one-bit stream whose density is nominally D = Vrail - 0.45 V. It runs from a 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C, with a 0.6 V reference and a 10 uA bias current from outside. Gain and offset trim pins bring the error within 4 mV after a two-point production trim. The first integrator is drawn in Magic and every whole-circuit figure is taken with its extraction. A sinc3 decimator by 128 will give a 16-bit code at 62.5 kS/s.
+bosrailmeter is a rail-telemetry macro for an AI accelerator in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, digitizes the core rail (0.6 to 1.3 V) into a one-bit stream whose density is nominally D = Vrail - 0.45 V. It runs from a 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C, with a 0.6 V reference and a 10 uA bias current from outside. Gain and offset trim pins bring the error within 4 mV after a two-point production trim. The first integrator is drawn in Magic and every whole-circuit figure is taken with its extraction. A sinc3 decimator by 128 gives a 16-bit code at 62.5 kS/s, and a timed real-number model in SystemVerilog, whose parameters come from block simulations at each corner, carries the rows that need long records.
 
 ## 1 Block diagram
 
@@ -52,31 +52,45 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/railmeter.toml` and `signoff/integrator1.toml`). The whole-circuit and integrator1 benches simulate the extracted integrator1 (signoff's extraction, with its fingers merged and its couplings under 1 fF grounded, design failure 1.22) with the other leaves on their schematics, which carry junction areas and estimated wire loads. The bench of each row is named in its first column. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
+Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/railmeter.toml` and `signoff/integrator1.toml`). The whole-circuit and integrator1 benches simulate the extracted integrator1 (signoff's extraction, with its fingers merged and its couplings under 1 fF grounded, design failure 1.22) with the other leaves on their schematics, which carry junction areas and estimated wire loads. The model rows run the real-number model in Icarus with parameters from block simulations of the same netlists at the same corner. The bench of each row is named in its first column. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C). `doc/datasheet.rst` gives the same figures as a datasheet.
 
-| Row (bench) | Limit | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Density error at 0.7 / 1.0 / 1.25 V (conversion) | 0.01 typical, 0.015 corners | 0.0000 / -0.0031 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | 0.0000 / - / -0.0005 |
-| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | none | -0.0014 / -0.0017 / -0.0012 | -0.0026 / - / -0.0016 | -0.0022 / - / -0.0012 | -0.0004 / - / -0.0008 |
-| Analog supply current at 1.0 V (conversion) | 1.0 mA at typical | 0.257 mA | 0.249 mA at 1.25 V | 0.253 mA at 1.25 V | 0.261 mA at 1.25 V |
-| out1 lowest and highest at 0.7 and 1.25 V (conversion) | 0.37 to 0.63 V | 0.446 to 0.555 V | 0.458 to 0.542 V | 0.455 to 0.542 V | 0.432 to 0.568 V |
-| out2 lowest and highest at 0.7 and 1.25 V (conversion) | 0.38 to 0.82 V | 0.460 to 0.743 V | 0.477 to 0.728 V | 0.471 to 0.736 V | 0.442 to 0.764 V |
-| out1 lowest and highest at 0.6 and 1.3 V (swing) | 0.37 to 0.63 V | 0.449 to 0.548 V | 0.458 to 0.542 V | 0.457 to 0.543 V | 0.440 to 0.564 V |
-| out2 lowest and highest at 0.6 and 1.3 V (swing) | 0.38 to 0.82 V | 0.455 to 0.747 V | 0.472 to 0.731 V | 0.461 to 0.738 V | 0.436 to 0.759 V |
-| Delay to out1's slope change, beyond the ideal (integrator_delay) | +-0.1 Ts | 0.020 Ts | 0.067 Ts | -0.016 Ts | 0.018 Ts |
-| Delay to half of out2's step (integrator_delay) | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.061 Ts |
-| OTA1 phase margin, crossover (stability_integrator1) | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
-| OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | 55 degrees | 59.4, 7.7 MHz | 61.6, 6.2 MHz | 57.3, 8.2 MHz | 60.1, 8.3 MHz |
-| OTA2 phase margin, crossover (stability_integrator2) | 55 degrees | 82.6, 26 MHz | 82.7, 20 MHz | 87.1, 27 MHz | 80.0, 31 MHz |
-| Direct-path step missing at the decision (settling_integrator2) | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
-| Rail current at 1.3 V, gain code 000000 (rail_load) | 10 uA, stretch | 8.68 uA | 7.77 uA | 7.93 uA | 9.67 uA |
-| Static error after a trim at 27 C and 1.2 V (trim_drift) | +-3 mV | 0.63 mV | 0.19 mV | 0.74 mV | -0.49 mV |
-| Largest gain / offset chain step (trim_steps) | 1.5 LSB | 1.005 / 1.006 | 1.005 / 1.003 | 1.006 / 1.003 | 1.007 / 1.027 |
-| OTA1 input error at mean out1 (trim_steps) | +-1 mV | 0.33 mV | 0.33 mV | 0.17 mV | 0.42 mV |
-| Comparator offset, hysteresis, bit delay (comparator) | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
-| integrator1 core area (signoff/integrator1.toml) | 180 x 150 um aimed | 36,507 um2 (185.5 x 196.7 um) | | | |
+| Row (bench) | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | transistors | 0.01 typical, 0.015 corners | 0.0000 / -0.0005 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | -0.0026 / - / -0.0005 |
+| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | transistors | none | -0.0010 / -0.0011 / -0.0009 | -0.0021 / - / -0.0014 | -0.0017 / - / -0.0008 | -0.0003 / - / -0.0006 |
+| Analog supply current at 1.0 V (conversion) | transistors | 1.0 mA at typical | 0.257 mA | 0.249 mA at 1.25 V | 0.253 mA at 1.25 V | 0.261 mA at 1.25 V |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | transistors | 0.37 to 0.63 V | 0.446 to 0.554 V | 0.458 to 0.542 V | 0.455 to 0.543 V | 0.426 to 0.564 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | transistors | 0.38 to 0.82 V | 0.461 to 0.744 V | 0.478 to 0.727 V | 0.470 to 0.734 V | 0.443 to 0.769 V |
+| out1 lowest and highest at 0.6 and 1.3 V (swing) | transistors | 0.37 to 0.63 V | 0.449 to 0.550 V | 0.457 to 0.542 V | 0.458 to 0.541 V | 0.435 to 0.559 V |
+| out2 lowest and highest at 0.6 and 1.3 V (swing) | transistors | 0.38 to 0.82 V | 0.454 to 0.746 V | 0.470 to 0.728 V | 0.463 to 0.737 V | 0.447 to 0.761 V |
+| Delay to out1's slope change, beyond the ideal (integrator_delay) | transistors | +-0.1 Ts | 0.019 Ts | 0.067 Ts | -0.014 Ts | 0.018 Ts |
+| Delay to half of out2's step (integrator_delay) | transistors | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.062 Ts |
+| OTA1 phase margin, crossover (stability_integrator1) | transistors | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
+| OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | extracted | 55 degrees | 59.4, 7.7 MHz | 61.6, 6.2 MHz | 57.3, 8.2 MHz | 60.1, 8.3 MHz |
+| OTA2 phase margin, crossover (stability_integrator2) | transistors | 55 degrees | 82.6, 26 MHz | 82.7, 20 MHz | 87.1, 27 MHz | 80.0, 31 MHz |
+| Direct-path step missing at the decision (settling_integrator2) | transistors | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
+| Rail current at 1.3 V, gain code 000000 (rail_load) | transistors | 10 uA, stretch | 8.68 uA | 7.77 uA | 7.93 uA | 9.67 uA |
+| Static error after a trim at 27 C and 1.2 V (trim_drift) | transistors | +-3 mV | 0.63 mV | 0.19 mV | 0.74 mV | -0.49 mV |
+| Largest gain / offset chain step (trim_steps) | transistors | 1.5 LSB | 1.005 / 1.006 | 1.005 / 1.003 | 1.006 / 1.003 | 1.007 / 1.027 |
+| OTA1 input error at mean out1 (trim_steps) | transistors | +-1 mV | 0.33 mV | 0.33 mV | 0.17 mV | 0.42 mV |
+| Comparator offset, hysteresis, bit delay (comparator) | transistors | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
+| Error after trim, worst of 30 samples over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C (model_trim) | model | +-4 mV | -3.35 mV | -2.83 mV | not run | **-5.15 mV, missed** |
+| SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 74.9 dB | 68.7 dB | 68.8 dB | 75.5 dB |
+| 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.7 dB | 74.8 dB | 77.4 dB | 79.6 dB |
+| Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and transistors | +-0.01 | -0.00045 | 0.00003 | 0.00053 | 0.00012 |
+| integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 36,507 um2 (185.5 x 196.7 um) | | | |
 
-The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge.
+The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge. The error after trim is the model's, with the two trim words found by the test program from readings of the decimator's code at 0.7 and 1.25 V at 27 C and 1.2 V, and then held over 15 rail levels at the corner's own point and at the four ends of supply and temperature. slow_cold has no row of its own there, because the row takes one corner for each process.
+
+The decimator's rows come from its Icarus benches and its stock OpenROAD flow, which have no process corner.
+
+| Row (bench) | Limit | Figure |
+|---|---|---|
+| Failed checks of the self-checking bench, of 39,676 (decimator_bench) | 0 | 0 |
+| Unknown output bits after reset (decimator_reset) | 0 | 0 |
+| Routing violations (decimator_flow) | 0 | 0 |
+| Worst setup slack, slow and fast Liberty, 5 % derate (decimator_flow) | 0 ns | 48.43 ns |
+| Worst hold slack, slow and fast Liberty, 5 % derate (decimator_flow) | 0 ns | 0.10 ns |
 
 The rows over 30 fixed-seed mismatch samples at typical gave the figures below (benches trim_range and comparator). OTA1's and OTA2's input errors are those of the trim_range operating point at 0.975 V, printed and not judged.
 
@@ -86,13 +100,15 @@ The rows over 30 fixed-seed mismatch samples at typical gave the figures below (
 | Offset error at 0.975 V before trim | +-15 mV | -5.34 mV | -5.34 to 2.90 mV |
 | Gain reach, each direction | 4 % at least | 4.66 % | 4.66 to 4.74 % |
 | Offset reach after the best gain code | 15 mV at least | 39.1 mV | 39.1 to 42.6 mV |
-| Comparator offset | +-20 mV | -10.98 mV | -10.98 to 8.03 mV |
-| OTA1 input error | printed | | -0.11 to 0.80 mV |
+| Comparator offset | +-20 mV | -10.98 mV | -10.98 to 9.03 mV |
+| OTA1 input error | printed | | -0.10 to 0.80 mV |
 | OTA2 input error | printed | | -4.84 to 4.01 mV |
 
-The whole CI (`.ci/run` on a clean clone, 147 tests and both configurations) took 23.5 minutes on 8 cores and 160 CPU minutes, within the aim of about 30 minutes. Its whole-circuit transients, nine conversion runs of 448 cycles (about 9.5 CPU minutes each) and eight swing runs of 224 cycles (about 3.8), took 116 of those CPU minutes (design failure 1.25). The crossed corners (`make crossings`, outside CI) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
+The three planted faults were each caught by `signoff run`: the Miller network returned to the mirror node (stability_integrator2), the feed-forward capacitor drawn at the direct-path capacitor's size (sndr), and the decimator's saturation compared with > in place of >= (decimator_bench). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) is caught by LVS in `signoff/integrator1.toml`.
 
-The rows of the real-number model (accuracy after trim, SNDR, anti-aliasing, agreement) and of the decimator are not built yet and stand in `signoff/pending`, with the planted circuit fault that moves a model figure and the planted logic fault.
+One binding row is missed and stands in `signoff/pending`: the error after trim at fast_cold, where the ff process at 110 C and 1.32 V gives -1.84 to -5.15 mV over the 30 samples. OTA1's systematic offset drift and a drift of the resistor ratios at the hot, high-supply end add up there (design failures 1.16 and 1.29). The SNDR stretch row of 70 dB is missed at both slow corners. The crossed corners (`make crossings`, outside CI, on the revision before the DAC change) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
+
+The whole CI (`.ci/run` on a clean clone, @@TESTS@@ tests and both configurations) took @@CIMIN@@ minutes on 8 cores and @@CPUMIN@@ CPU minutes, against an aim of about 30 (design failure 1.30). The 90 runs of model_trim (about 1.4 CPU minutes each), the nine conversion runs (about 9.5 each) and the eight model_agreement transistor runs (about 5 each) take most of it.
 
 ## 4 Changes to the planned values
 
@@ -111,10 +127,11 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | vref load | 11 uA | about 9 uA | Rbal adds 2 uA and RGL returns 2.4 to 2.9 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations) |
 | OTA2 current | 150 uA budget | 90 uA | enough for 79 to 87 degrees and settling within 2 % |
 | integrator1 core | 180 x 150 um | 185.5 x 196.7 um | OTA1's fold devices (12 um channels) and the wiring channels, design failure 1.21 |
+| dac1 predrivers | equal edges after the bit | dac1 rises about 150 ps sooner after the bit than it falls | the comparator's bit falls 136 to 239 ps later than it rises, which skewed dac1's edges by up to 313 ps when timed from the clock (design failure 1.26) |
 
 ## 5 Use
 
-The project needs the tools of the machine image: ngspice 45 with the IHP OSDI models, xschem, Magic, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with pip and the klayout module, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the tools of the machine image: ngspice 45 with the IHP OSDI models, xschem, Magic, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), Python 3 with pip and the klayout module, and the sign-off command `signoff`. `make deps` installs the Python packages of `requirements.txt`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine. The first runs the main job, the conversion of the whole circuit at the typical corner, and prints the density at each rail level. The second builds everything from source and passes the tests: the measurements' own tests and `signoff run` on every configuration in `signoff/`.
 
@@ -133,6 +150,8 @@ The other targets follow. None of them gates CI.
 | `make loop-sweep` | the behavioural sweep of the loop coefficients, recorded in `build/loop_sweep.txt` |
 | `make crossings` | each block's shortest bench at the crossed corners of `crossings/crossings.toml` |
 | `make duty` | the conversion at typical with 45 % and 55 % clock duty |
+| `make decimator` | the decimator's two Icarus benches and its stock OpenROAD flow, as CI runs them |
+| `make plots` | the datasheet's curves in `doc/`, from the tables of the last `make signoff` |
 
 The run of `make duty` on the first cut's schematics gave density errors within -0.0026 to -0.0005 at 0.7, 1.0 and 1.25 V for both duties, out1 within 0.421 to 0.589 V and out2 within 0.484 to 0.703 V. It was not run again after the loop's revision.
 
@@ -144,9 +163,11 @@ The run of `make duty` on the first cut's schematics gave density errors within 
 | `spice/railmeter.spice` | the level above the leaves |
 | `layout/` | integrator1's Magic script, the EXTBlock and finger-merge steps, the picture's script |
 | `benches/` | ngspice decks of every row |
-| `measure/` | measurements on the benches' output and the trim search, with tests in `tests/` |
+| `measure/` | measurements on the benches' output, the trim search, the spectrum and the decimator's reports, with tests in `tests/` |
 | `loop/` | the behavioural loop and its coefficient sweep |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners |
-| `doc/` | design review findings, design failures, crossed corners, the layout picture |
+| `model/` | the real-number model, its test programs, its block simulations and the command of the model benches |
+| `rtl/`, `tb/`, `flow/` | the sinc3 decimator, its Icarus testbenches, and its OpenROAD flow script with constraints |
+| `doc/` | datasheet, design review findings, design failures, crossed corners, the curves and the layout picture |
 | `tests/cases/` | inputs written for the tests, `tests/faults/` planted faults |
