@@ -211,12 +211,12 @@ The first cut of model_trim took about 1.6 CPU minutes a run, about 150 CPU minu
 1.29 Error after trim at the ff process, 110 C and 1.32 V (open)
 -----------------------------------------------------------------
 
-The model misses accuracy_after_trim at fast_cold only. Over its 30 samples the worst error is -1.84 to -5.15 mV, always at 110 C and 1.32 V, against -3.35 mV at typical and -2.83 mV at slow_hot (CI). In one run at fast_cold without mismatch (-4.6 mV), each parameter group was moved alone from the trim point's value to that of 110 C and 1.32 V in the static charge balance. OTA1's input offset, read at out1 = 0.5 V, moved from 0.24 to 0.77 mV, which is -2.6 mV at the rail (item 1.16). The resistor ratios gave about -2 mV together: from 27 to 110 C Rdac1 rose by 1.56 %, Rin by 1.51 % and Roff by only 1.20 %. Roff is read from the current that enters the offset chain, so any current that leaves the chain's inner nodes lowers it. Conduction of the chain's OFF switches across their segments at the hot ff process is the likely cause, but no simulation has shown it yet. The leakage into sum1 added +0.26 mV. Attempts so far are the gain switches' gate level (item 1.9), and longer cascodes and a higher fold node in OTA1 (item 1.16). The two terms would be taken out in integrator1, which is drawn, so the fix also means a new layout. The row stays in `signoff/pending` with its figure.
+The model misses accuracy_after_trim at fast_cold only. Over its 30 samples the worst error is -1.84 to -5.15 mV, always at 110 C and 1.32 V, against -3.35 mV at typical and -2.83 mV at slow_hot (CI). In one run at fast_cold without mismatch (-4.6 mV), each parameter group was moved alone from the trim point's value to that of 110 C and 1.32 V in the static charge balance. OTA1's input offset, read at out1 = 0.5 V, moved from 0.24 to 0.77 mV, which is -2.6 mV at the rail (item 1.16). The resistor ratios gave about -2 mV together: from 27 to 110 C Rdac1 rose by 1.56 %, Rin by 1.51 % and Roff by only 1.20 %. Roff is read from the current that enters the offset chain. Two operating points of the loop fixture on the schematics at the ff process, mid codes, at 27 C and 1.2 V and at 110 C and 1.32 V, show two causes. The chain's segments are short rppd units (1.66 um against 23.3 um for the main units), whose end resistance holds their rise from 27 to 110 C to 0.21 % against 1.56 % for a main unit. The OFF bypass switch of bit 5 (160 um wide, 0.13 um long) carries 7 nA at 27 C but 150 nA at 110 C of the chain's 5.9 uA with 21 mV across it, so its segment reads 2.5 % low when hot. Together they take about 140 Ohm off Roff's rise, which is most of the 0.36 %. The gain chain is built the same way (2.72 um units). The fix is segments built from units of the main units' length and switches with longer channels. The leakage into sum1 added +0.26 mV. Attempts so far are the gain switches' gate level (item 1.9), and longer cascodes and a higher fold node in OTA1 (item 1.16). The two terms would be taken out in integrator1, which is drawn, so the fix also means a new layout. The row stays in `signoff/pending` with its figure.
 
 1.30 CI over its time aim
 --------------------------
 
-With the model and the decimator in place the clean-clone CI took 52 minutes and 366 CPU minutes on 8 cores, against an aim of about 30. model_trim's 90 runs took about 1.4 CPU minutes each (item 1.28), the four model_agreement runs about 12 each, of which their two transistor runs of 256 cycles take most, and the whole-circuit transients of the conversion and swing benches as before. No bench was shortened below what its row needs.
+With the model and the decimator in place the clean-clone CI took 56 minutes and 389 CPU minutes on 8 cores, against an aim of about 30. A run of model_trim took 1.2 minutes on average over its 90 runs (item 1.28), a model_agreement run 11.5 minutes with its two transistor runs of 256 cycles side by side, a conversion run 10.9 and a swing run 6.3, each timed in that CI with every core busy. No bench was shortened below what its row needs, and the aim is not met.
 
 1.31 Block simulations that stopped in some samples
 ----------------------------------------------------

@@ -108,7 +108,7 @@ The three planted faults were each caught by `signoff run`: the Miller network r
 
 One binding row is missed and stands in `signoff/pending`: the error after trim at fast_cold, where the ff process at 110 C and 1.32 V gives -1.84 to -5.15 mV over the 30 samples. OTA1's systematic offset drift and a drift of the resistor ratios at the hot, high-supply end add up there (design failures 1.16 and 1.29). The SNDR stretch row of 70 dB is missed at both slow corners. The crossed corners (`make crossings`, outside CI, on the revision before the DAC change) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
 
-The whole CI (`.ci/run` on a clean clone, @@TESTS@@ tests and both configurations) took @@CIMIN@@ minutes on 8 cores and @@CPUMIN@@ CPU minutes, against an aim of about 30 (design failure 1.30). The 90 runs of model_trim (about 1.4 CPU minutes each), the nine conversion runs (about 9.5 each) and the eight model_agreement transistor runs (about 5 each) take most of it.
+The whole CI (`.ci/run` on a clean clone, 271 tests and both configurations) took 56 minutes on 8 cores and 389 CPU minutes, against an aim of about 30 (design failure 1.30). The 90 runs of model_trim (1.2 minutes each on average), the nine conversion runs (10.9), the four model_agreement runs (11.5, each with two transistor runs side by side) and the eight swing runs (6.3) take most of it, each figure the mean time of one run in that CI.
 
 ## 4 Changes to the planned values
 
