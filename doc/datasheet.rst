@@ -311,6 +311,6 @@ The drawn first integrator follows (``make picture``). Its rail, DAC and offset 
 7 Sources of the figures
 ========================
 
-Every figure of section 5 comes from the clean-clone run of `.ci/run` that the README's results table gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``. Its tables are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The exceptions are named where they stand: the noise densities come from the block simulations of the model benches in that run. The model's figures are model figures, the transistor figures come from the schematics of bias, integrator2, comparator and feedback_dac with the extracted integrator1, and the stability of integrator1 alone and its area come from its extracted layout.
+Every figure of section 5 comes from the clean-clone run of ``.ci/run`` whose time the README gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``. Its tables are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The noise densities and dac1's skew are parameters that the block simulations of model_spectrum printed in that run. Model figures come from the real-number model, transistor figures from the schematics of bias, integrator2, comparator and feedback_dac with the extracted integrator1, and the stability of integrator1 alone and its area from its extracted layout.
 
 The model benches run their own block simulations at each corner and sample, one ngspice process each, and print every parameter that the model takes. The words, readings and parameters of each model_trim run are in its command.log. A run whose transient stopped early or whose comparator track did not reach the trip was repeated once, and its parameter file says so.
