@@ -748,6 +748,10 @@ def transient_schedule():
     return track_end, decay, track_end + 0.3 * PERIOD
 
 
+class TrackOutOfReach(MeasurementError):
+    """The comparator's trip lay beyond the out2 track's reach."""
+
+
 def trip_points(inputs, decided):
     """out2 levels at which the decision flips up and down, each bracketed by every decision taken from one state.
 
@@ -760,7 +764,7 @@ def trip_points(inputs, decided):
         above = [inputs[n] for n in taken if decided[n]]
         below = [inputs[n] for n in taken if not decided[n]]
         if not above or not below:
-            raise MeasurementError("the tracking run never flips the decision both ways")
+            raise TrackOutOfReach("the tracking run never flips the decision both ways")
         lower, upper = max(below), min(above)
         if lower - upper > 1e-3:
             raise MeasurementError(f"decisions from one state disagree by {1e3 * (lower - upper):.2f} mV")
@@ -934,8 +938,8 @@ def characterize_points(header_text, netlist_path, folder, requests):
             raise MeasurementError("ngspice used KLU, which breaks .noise")
         try:
             return point_values(circuit, folder, plans, notes)
-        except MeasurementError as error:
-            if attempt == 2 or "never flips" not in str(error):
+        except TrackOutOfReach:
+            if attempt == 2:
                 raise
             for plan in plans:
                 if plan[3]:
