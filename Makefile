@@ -14,7 +14,7 @@ export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted picture plots conversion duty loop-sweep decimator test pytest signoff deps clean
+.PHONY: all netlists layout extracted picture plots conversion duty recovery loop-sweep decimator test pytest signoff deps clean
 
 all: netlists
 
@@ -83,9 +83,16 @@ plots: deps
 conversion: netlists extracted deps
 	signoff sim signoff/railmeter.toml conversion --corner typical
 
-# Clock duty of 45 and 55 %, recorded in the datasheet, not gating
+# Clock duty of 45 and 55 % at fast_cold and 1.25 V, recorded in the
+# datasheet, not gating
 duty: netlists extracted deps
-	signoff sim signoff/railmeter.toml conversion --corner typical --at duty=0.45,0.55
+	signoff sim signoff/railmeter.toml conversion --corner fast_cold --at vrail=1.25 --at duty=0.45,0.55 \
+	  --out build/duty
+
+# Recovery from a rail held at 1.45 V for 64 cycles, recorded in the
+# datasheet, not gating
+recovery: netlists extracted deps
+	signoff sim records/records.toml recovery --corner typical --out build/recovery
 
 # Loop coefficients over RC, rail and start state, recorded, not gating
 # numpy's BLAS is held to one thread, so the sweep takes one core.

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* modulator_run.spice    Sources, load and run of a whole-modulator bench
+* modulator_run.spice    Rail step and run of a whole-modulator bench
 * ------------------------------------------------------------------------------
 
 * The bench sets vrail, duty and count_cycles before it includes this file.
@@ -22,42 +22,13 @@
 .csparam settle_end={settle_end}
 .csparam count_end={count_end}
 
-* supplies and references
 * The loop starts up with the rail at mid-scale, then the rail steps to its level.
-vvdda  vdda 0 pwl(0 0 0.5u {vdd})
 vrail_source rail_source 0 pwl(0 0.95 {step_time} 0.95 {step_time + 10n} {vrail})
-rrail  rail_source rail 100
-vvref_source vref_source 0 {vref}
-rvref  vref_source vref 10
-iibias 0 ibias {ibias}
-ribias ibias 0 10meg
-cibias ibias 0 1p
-
-* clock, 200 ps edges through 50 Ohm
-vclk   clk_source 0 pulse(0 {vdd} {clock_start} 200p 200p {duty*period - 200p} {period})
-rclk   clk_source clk 50
-
-* trim pins at mid code 100000
-rtg5 vdda trim_gain5 1k
-rtg4 0 trim_gain4 1k
-rtg3 0 trim_gain3 1k
-rtg2 0 trim_gain2 1k
-rtg1 0 trim_gain1 1k
-rtg0 0 trim_gain0 1k
-rto5 vdda trim_offset5 1k
-rto4 0 trim_offset4 1k
-rto3 0 trim_offset3 1k
-rto2 0 trim_offset2 1k
-rto1 0 trim_offset1 1k
-rto0 0 trim_offset0 1k
-
-xdut vdda 0 rail vref ibias clk
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
-+ bitstream railmeter
-cbitstream bitstream 0 20f
+.include modulator_sources.spice
 
 .save v(clk) v(bitstream) v(xdut.out1) v(xdut.out2) i(vvdda)
+
+.option klu reltol=2e-4
 
 * A 2 ns step ceiling moved no figure by more than 0.2 mV against 1 ns on a
 * 64-cycle cut at typical and saved a tenth of the time (design failure 1.25).

@@ -89,21 +89,47 @@ def longest_runs(time, clock, bits, vdd, skip, count):
     return runs[True], runs[False]
 
 
+def windows(settings):
+    """(vrail, skip, count) of each counted window: one, or `windows` of them numbered from 1."""
+    if "windows" not in settings:
+        names = ["vrail", "skip", "count"]
+        if missing := [name for name in names if name not in settings]:
+            raise MeasurementError(f"no value for {', '.join(missing)}")
+        return [tuple(settings[name] for name in names)]
+    number = settings["windows"]
+    if number != int(number) or number < 1:
+        raise MeasurementError(f"{number} windows")
+    found = []
+    for index in range(1, int(number) + 1):
+        names = [f"vrail{index}", f"skip{index}", f"count{index}"]
+        if missing := [name for name in names if name not in settings]:
+            raise MeasurementError(f"no value for {', '.join(missing)}")
+        found.append(tuple(settings[name] for name in names))
+    return found
+
+
+def level_suffix(level):
+    return "_" + f"{level:g}".replace(".", "v")
+
+
 def main(argv):
-    settings = read_values(bench_path("modulator.txt"), ["vrail", "vdd", "skip", "count", "vref", "period"])
+    settings = read_values(bench_path("modulator.txt"), ["vdd", "vref", "period"])
     time, (clock, bits, out1) = read_columns(bench_path("modulator.dat"), 3)
-    vdd, skip, count = settings["vdd"], settings["skip"], settings["count"]
-    nominal = settings["vrail"] - DENSITY_OFFSET
-    measured = density(time, clock, bits, vdd, skip, count)
-    corrected, slope_step = balance_density(time, clock, bits, out1, vdd, skip, count)
-    ones, zeros = longest_runs(time, clock, bits, vdd, skip, count)
-    print(f"density = {measured:.6f}")
-    print(f"density_error = {measured - nominal:.6f}")
-    print(f"balance_density = {corrected:.6f}")
-    print(f"balance_density_error = {corrected - nominal:.6f}")
-    print(f"tau1_ts = {settings['vref'] / (slope_step * settings['period']):.4f}")
-    print(f"longest_ones = {ones}")
-    print(f"longest_zeros = {zeros}")
+    vdd = settings["vdd"]
+    counted = windows(settings)
+    for rail, skip, count in counted:
+        suffix = level_suffix(rail) if len(counted) > 1 else ""
+        nominal = rail - DENSITY_OFFSET
+        measured = density(time, clock, bits, vdd, skip, count)
+        corrected, slope_step = balance_density(time, clock, bits, out1, vdd, skip, count)
+        ones, zeros = longest_runs(time, clock, bits, vdd, skip, count)
+        print(f"density{suffix} = {measured:.6f}")
+        print(f"density_error{suffix} = {measured - nominal:.6f}")
+        print(f"balance_density{suffix} = {corrected:.6f}")
+        print(f"balance_density_error{suffix} = {corrected - nominal:.6f}")
+        print(f"tau1_ts{suffix} = {settings['vref'] / (slope_step * settings['period']):.4f}")
+        print(f"longest_ones{suffix} = {ones}")
+        print(f"longest_zeros{suffix} = {zeros}")
 
 
 if __name__ == "__main__":

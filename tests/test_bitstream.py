@@ -123,6 +123,32 @@ def test_main_prints_error_against_nominal(tmp_path, monkeypatch, capsys):
     assert float(printed["tau1_ts"]) == pytest.approx(8.0, rel=1e-6)
 
 
+def test_main_reads_two_windows(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    pattern = [0] * 31 + pattern_of(0.25, 96, seed=3) + [0] * 16 + pattern_of(0.75, 96, seed=5) + [0] * 3
+    time, clock, bits = clocked_run(pattern, points=FINE)
+    out1 = integrator_output(pattern, 0.5)
+    settings = ("windows 2\nvrail1 0.7\nskip1 32\ncount1 96\nvrail2 1.25\nskip2 144\ncount2 96\n"
+                "vdd 1.2\nvref 0.6\nperiod 125e-9\n")
+    write_run(tmp_path, time, clock, bits, out1, settings)
+    bitstream.main([])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["density_0v7"]) == pytest.approx(0.25, abs=1e-6)
+    assert float(printed["density_error_0v7"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(printed["density_1v25"]) == pytest.approx(0.75, abs=1e-6)
+    assert float(printed["density_error_1v25"]) == pytest.approx(0.75 - 0.8, abs=1e-6)
+    assert "density" not in printed
+
+
+def test_window_settings_missing_a_number_fail():
+    with pytest.raises(MeasurementError):
+        bitstream.windows({"windows": 2, "vrail1": 0.6, "skip1": 64, "count1": 160, "vrail2": 1.3, "skip2": 257})
+    with pytest.raises(MeasurementError):
+        bitstream.windows({"windows": 1.5})
+    with pytest.raises(MeasurementError):
+        bitstream.windows({"vrail": 1.0, "skip": 64})
+
+
 # Charge-balance density
 def test_balance_corrects_the_window():
     pattern = [0] * 31 + [1] * 6 + pattern_of(0.3, 378) + [0] * 5
