@@ -95,7 +95,7 @@ loop-sweep: deps
 
 # Crossed corners, outside CI, each block's shortest bench with the static
 # trim and the short swing run
-CROSSINGS := ss_cold_high_supply ff_hot_low_supply sf fs ff_slow_passives ss_fast_passives
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ff_hot_high_supply sf fs ff_slow_passives ss_fast_passives
 CROSSING_BENCHES := stability_integrator1 stability_integrator2 settling_integrator2 comparator \
 	trim_range rail_load trim_drift swing
 

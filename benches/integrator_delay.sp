@@ -40,14 +40,16 @@ vbit   bit_source 0 dc 0 pulse(0 {vdd} {first_edge + 100p} 200p 200p {hold_cycle
 rbit   bit_source bit 2k
 cwire_bit bit 0 25f
 
-* trim pins at mid code 100000
-rtg5 vdda trim_gain5 1k
+* trim pins at mid code 1000000
+rtg6 vdda trim_gain6 1k
+rtg5 0 trim_gain5 1k
 rtg4 0 trim_gain4 1k
 rtg3 0 trim_gain3 1k
 rtg2 0 trim_gain2 1k
 rtg1 0 trim_gain1 1k
 rtg0 0 trim_gain0 1k
-rto5 vdda trim_offset5 1k
+rto6 vdda trim_offset6 1k
+rto5 0 trim_offset5 1k
 rto4 0 trim_offset4 1k
 rto3 0 trim_offset3 1k
 rto2 0 trim_offset2 1k
@@ -57,8 +59,8 @@ rto0 0 trim_offset0 1k
 * the leaves as in railmeter.spice
 xbias vdda 0 vref ibias vcm bias_int1 bias_int2 bias
 xintegrator1 vdda 0 rail vref vcm dac1 bias_int1
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + sum1 sum1 out1 integrator1
 xintegrator2 vdda 0 vcm out1 dac2 bias_int2 sum2 sum2 out2 integrator2
 xcomparator vdda 0 vref clk out2 decision bitstream comparator

@@ -7,7 +7,7 @@
 .option rshunt=1e12
 
 .param vrail=0.975 out1_target=0.5 out2_target=0.6 servo_gm=1m
-.param gain_code=32 offset_code=32 bit_level=0
+.param gain_code=64 offset_code=64 bit_level=0
 .csparam vdd={vdd}
 .csparam servo_gm={servo_gm}
 .csparam servo_limit={servo_limit}
@@ -31,24 +31,28 @@ rclk   clk_source clk 50
 vgain_code gain_code 0 {gain_code}
 voffset_code offset_code 0 {offset_code}
 .func trim_bit(code, weight) {vdd*(floor((code+0.5)/weight)-2*floor((code+0.5)/(2*weight)))}
+btg6 tg6 0 v=trim_bit(v(gain_code), 64)
 btg5 tg5 0 v=trim_bit(v(gain_code), 32)
 btg4 tg4 0 v=trim_bit(v(gain_code), 16)
 btg3 tg3 0 v=trim_bit(v(gain_code), 8)
 btg2 tg2 0 v=trim_bit(v(gain_code), 4)
 btg1 tg1 0 v=trim_bit(v(gain_code), 2)
 btg0 tg0 0 v=trim_bit(v(gain_code), 1)
+bto6 to6 0 v=trim_bit(v(offset_code), 64)
 bto5 to5 0 v=trim_bit(v(offset_code), 32)
 bto4 to4 0 v=trim_bit(v(offset_code), 16)
 bto3 to3 0 v=trim_bit(v(offset_code), 8)
 bto2 to2 0 v=trim_bit(v(offset_code), 4)
 bto1 to1 0 v=trim_bit(v(offset_code), 2)
 bto0 to0 0 v=trim_bit(v(offset_code), 1)
+rtg6 tg6 trim_gain6 1k
 rtg5 tg5 trim_gain5 1k
 rtg4 tg4 trim_gain4 1k
 rtg3 tg3 trim_gain3 1k
 rtg2 tg2 trim_gain2 1k
 rtg1 tg1 trim_gain1 1k
 rtg0 tg0 trim_gain0 1k
+rto6 to6 trim_offset6 1k
 rto5 to5 trim_offset5 1k
 rto4 to4 trim_offset4 1k
 rto3 to3 trim_offset3 1k
@@ -59,8 +63,8 @@ rto0 to0 trim_offset0 1k
 * the leaves as in railmeter.spice
 xbias vdda 0 vref ibias vcm bias_int1 bias_int2 bias
 xintegrator1 vdda 0 rail vref vcm dac1 bias_int1
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + sum1 sum1_amp out1 integrator1
 xintegrator2 vdda 0 vcm out1 dac2 bias_int2 sum2 sum2_amp out2 integrator2
 xcomparator vdda 0 vref clk out2 decision bitstream comparator

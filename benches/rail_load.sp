@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* rail_load.sp    Rail current at 1.3 V, gain code 000000
+* rail_load.sp    Rail current at 1.3 V, gain code 0000000
 * ------------------------------------------------------------------------------
 
 .include loop_fixture.spice

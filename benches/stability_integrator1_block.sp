@@ -35,14 +35,16 @@ rload2 out1 sum2 {r2}
 cload2 out1 sum2 {cff}
 cwire_out1 out1 0 40f
 
-* trim pins at mid code 100000
-rtg5 vdda trim_gain5 1k
+* trim pins at mid code 1000000
+rtg6 vdda trim_gain6 1k
+rtg5 0 trim_gain5 1k
 rtg4 0 trim_gain4 1k
 rtg3 0 trim_gain3 1k
 rtg2 0 trim_gain2 1k
 rtg1 0 trim_gain1 1k
 rtg0 0 trim_gain0 1k
-rto5 vdda trim_offset5 1k
+rto6 vdda trim_offset6 1k
+rto5 0 trim_offset5 1k
 rto4 0 trim_offset4 1k
 rto3 0 trim_offset3 1k
 rto2 0 trim_offset2 1k
@@ -50,8 +52,8 @@ rto1 0 trim_offset1 1k
 rto0 0 trim_offset0 1k
 
 xintegrator1 vdda 0 rail vref vcm dac1 bias
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + sum1 sum1_amp out1 integrator1
 
 * DC servo on out1, bounded, with its pole far below crossover

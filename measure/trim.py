@@ -15,15 +15,16 @@ the nominal slope of one density unit per volt.
 The sum S = I0 + I1 is -2 ((Vrail - vcm) / Rin - vcm / Roff), free of the DAC, so
 the two rail levels give Rin, and with it each offset code's Roff. D is linear in
 Vrail and in 1 / Rin, which lets three gain codes stand for the whole chain once
-its steps are shown uniform by the full sweep.
+its steps are shown to follow their designed values by the full sweep.
 """
 
 import numpy
 
 from measure import MeasurementError, bench_path, command
+from measure import trim_design as design
 
-CODES = 64
-MID_CODE = 32
+CODES = design.CODES
+MID_CODE = design.MID_CODE
 ENDS = (0, MID_CODE, CODES - 1)
 LOW_RAIL, OFFSET_RAIL, HIGH_RAIL = 0.7, 0.975, 1.25
 DENSITY_OFFSET = 0.45
@@ -98,7 +99,7 @@ class Sample:
     # ------------------------------------------------------------------------------
 
     def density_change(self, rail, code):
-        """D(code) - D(mid code) at one rail level, with Rin taken as linear in code between 0, 32 and 63."""
+        """D(code) - D(mid code) at one rail level, with Rin taken as linear in code between the ends and mid code."""
         resistance = numpy.interp(code, ENDS, [self.rin(end) for end in ENDS])
         inverse = [1 / self.rin(end) for end in ENDS]
         span = self.density(rail, CODES - 1) - self.density(rail, 0)
@@ -131,6 +132,31 @@ class Sample:
         return largest_step([self.roff(code) for code in range(CODES)])
 
 
+    def gain_step_error_lsb(self):
+        """Largest departure of a gain code step from its designed step, in designed LSB."""
+        return step_error([self.rin(code) for code in range(CODES)],
+                          [design.rin(code) for code in range(CODES)], design.GAIN_LSB)
+
+    def offset_step_error_lsb(self):
+        return step_error([self.roff(code) for code in range(CODES)],
+                          [design.roff(code) for code in range(CODES)], design.OFFSET_LSB)
+
+
+def step_error(measured, designed, lsb):
+    """Each measured step, scaled by the designed over the measured mid-code resistance, against its designed step.
+
+    The scale takes out the process and temperature spread that the main units
+    share with the chain, so only the ratio of the chain to them counts.
+    """
+    measured, designed = numpy.asarray(measured, float), numpy.asarray(designed, float)
+    if measured.shape != designed.shape or len(measured) != CODES:
+        raise MeasurementError(f"expected {CODES} codes, got {len(measured)}")
+    if not numpy.all(numpy.isfinite(measured)) or not measured[MID_CODE] > 0:
+        raise MeasurementError("a chain resistance is not a positive number")
+    scaled = measured * designed[MID_CODE] / measured[MID_CODE]
+    return float(numpy.max(numpy.abs(numpy.diff(scaled) - numpy.diff(designed))) / lsb)
+
+
 def largest_step(values):
     values = numpy.asarray(values)
     mean = (values[-1] - values[0]) / (len(values) - 1)
@@ -141,7 +167,7 @@ def largest_step(values):
 
 FIGURES = {
     "range": ["gain_error_pct", "offset_error_mv", "gain_reach_pct", "offset_reach_mv", "best_gain_code"],
-    "steps": ["gain_step_lsb", "offset_step_lsb"],
+    "steps": ["gain_step_lsb", "offset_step_lsb", "gain_step_error_lsb", "offset_step_error_lsb"],
 }
 
 

@@ -20,14 +20,28 @@ from measure import MeasurementError
 BITS        = 7
 CODES       = 2 ** BITS
 MID_CODE    = 2 ** (BITS - 1)
-UNIT        = 6.05e3
+
+# rppd 1u x 23.3u at tt and 27 C, the main unit of Rin, Rdac1 and Roff
+UNIT        = 6056.2
 RDAC1       = 12 * UNIT
 GAIN_LSB    = UNIT / 64
-OFFSET_LSB  = 61.5
-RIN_ZERO    = 19 * UNIT
-ROFF_ZERO   = 6 / 13 * (RIN_ZERO + MID_CODE * GAIN_LSB) - MID_CODE * OFFSET_LSB
-GAIN_BIT    = tuple(GAIN_LSB * 2 ** bit for bit in range(BITS))
-OFFSET_BIT  = tuple(OFFSET_LSB * 2 ** bit for bit in range(BITS))
+OFFSET_LSB  = UNIT / 96
+
+# Each bit's segment at the unit length, widened for its share of a unit
+GAIN_SEGMENT   = (94.60, 189.21, 378.42, 756.84, 1514.27, 3030.88, 6056.19)
+OFFSET_SEGMENT = (63.09, 126.18, 252.35, 504.70, 1009.25, 2017.88, 4039.93)
+
+# Every bit holds exactly one ON switch at any code, segment or bypass, and the
+# two are equal, so each bit's step holds no switch resistance and each chain's
+# zero holds seven switches.
+GAIN_SWITCH    = 20.0
+OFFSET_SWITCH  = 10.0
+ROFF_TRIM      = 382.72
+
+GAIN_BIT    = GAIN_SEGMENT
+OFFSET_BIT  = OFFSET_SEGMENT
+RIN_ZERO    = 19 * UNIT + BITS * GAIN_SWITCH
+ROFF_ZERO   = 8.5 * UNIT + ROFF_TRIM + BITS * OFFSET_SWITCH
 
 VCM            = 0.3
 DENSITY_OFFSET = 0.45

@@ -5,8 +5,9 @@
 
 The trim is taken as production test will take it: the charge-balance density at
 0.7 and 1.25 V at mid codes, at the corner's process with 27 C and 1.2 V, and codes
-from the nominal LSB sizes alone. With those codes held, the density is read over
-the rail range at the corner's own supply and temperature.
+from the designed resistance of every bit by the charge-balance law. With those
+codes held, the density is read over the rail range at the corner's own supply and
+temperature and at the four ends of supply and temperature.
 """
 
 import os
@@ -18,46 +19,24 @@ import sys
 import numpy
 
 from measure import MeasurementError, command
-from measure.trim import DENSITY_OFFSET, MID_CODE, CODES, balance_density
+from measure.trim import DENSITY_OFFSET, MID_CODE, balance_density
+from measure.trim_design import trim_codes
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 TRIM_TEMP, TRIM_VDD = 27, 1.2
+ENDS = ((0, 1.08), (0, 1.32), (110, 1.08), (110, 1.32))
 LOW_RAIL, HIGH_RAIL = 0.7, 1.25
-PIVOT = 0.3
 LEVELS = numpy.round(numpy.arange(0.6, 1.3001, 0.05), 4)
 
-# nominal chain sizes
-RIN_MID     = 121e3
-GAIN_LSB    = 192.0
-RDAC1       = 72.6e3
-ROFF_MID    = 55.8e3
-OFFSET_LSB  = 123.0
-GAIN_STEP   = GAIN_LSB / RIN_MID
-OFFSET_STEP = RDAC1 * OFFSET_LSB / (2 * ROFF_MID ** 2)
 
-
-# ------------------------------------------------------------------------------
-# Codes from two densities
-# ------------------------------------------------------------------------------
-
-def trim_codes(low_density, high_density):
-    """Gain and offset codes from the densities at 0.7 and 1.25 V at mid codes.
-
-    A gain code step scales Rin by GAIN_STEP, which scales the part of the density
-    that follows the rail about the pivot at vcm. The offset code then takes out the
-    error left at mid-range, at OFFSET_STEP of density per code.
-    """
-    slope = (high_density - low_density) / (HIGH_RAIL - LOW_RAIL)
-    if not slope > 0:
-        raise MeasurementError(f"the density falls with the rail ({slope:.4g} per volt)")
-    gain_code = int(numpy.clip(MID_CODE + round((slope - 1) / GAIN_STEP), 0, CODES - 1))
-    middle = (LOW_RAIL + HIGH_RAIL) / 2
-    density = low_density + slope * (middle - LOW_RAIL)
-    density += slope * (middle - PIVOT) * (1 / (1 + (gain_code - MID_CODE) * GAIN_STEP) - 1)
-    error = density - (middle - DENSITY_OFFSET)
-    offset_code = int(numpy.clip(MID_CODE - round(error / OFFSET_STEP), 0, CODES - 1))
-    return gain_code, offset_code
+def judged_points(corner):
+    """The corner's own temperature and supply, then each end not already listed."""
+    points = [corner]
+    for point in ENDS:
+        if not any(numpy.allclose(point, known) for known in points):
+            points.append(point)
+    return points
 
 
 def rail_network(levels, sums, common):
@@ -177,27 +156,32 @@ def main(argv):
     trimmed = balance_points("trimmed", trim_header, netlist, LEVELS, gain_code, offset_code, folder)
     trimmed_errors = 1000 * (densities(*trimmed[:2]) - (LEVELS - DENSITY_OFFSET))
 
-    if corner_point(header) == (TRIM_TEMP, TRIM_VDD):
-        current0, current1, common = trimmed
-    else:
-        current0, current1, common = balance_points("corner", header, netlist, LEVELS, gain_code, offset_code, folder)
-    corner_density = densities(current0, current1)
-    corner_errors = 1000 * (corner_density - (LEVELS - DENSITY_OFFSET))
-    gain = numpy.polyfit(LEVELS, corner_density, 1)[0]
-    rin, roff = rail_network(LEVELS, current0 + current1, float(numpy.mean(common)))
-
     slope = (high_density - low_density) / (HIGH_RAIL - LOW_RAIL)
     print(f"untrimmed_gain_error_pct = {100 * (slope - 1):.4f}")
     print(f"untrimmed_offset_error_mv = {1000 * (low_density + slope * 0.275 - 0.525):.4f}")
     print(f"gain_code = {gain_code}")
     print(f"offset_code = {offset_code}")
     print(f"trimmed_error_mv = {worst(trimmed_errors):.4f}")
-    print(f"static_error_after_trim_mv = {worst(corner_errors):.4f}")
-    print(f"gain_after_trim = {gain:.6f}")
-    print(f"offset_after_trim_mv = {1000 * (numpy.interp(0.975, LEVELS, corner_density) - 0.525):.4f}")
-    print(f"rin_kohm = {rin / 1e3:.4f}")
-    print(f"roff_kohm = {roff / 1e3:.4f}")
-    print(f"vcm_v = {float(numpy.mean(common)):.5f}")
+
+    corner = corner_point(header)
+    for index, (temp, vdd) in enumerate(judged_points(corner)):
+        if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+            current0, current1, common = trimmed
+        else:
+            current0, current1, common = balance_points(f"point{index}", header_at(header, temp, vdd), netlist,
+                                                        LEVELS, gain_code, offset_code, folder)
+        point_density = densities(current0, current1)
+        errors = 1000 * (point_density - (LEVELS - DENSITY_OFFSET))
+        print(f"point {index}: {temp:g} C, {vdd:g} V{' (the corner)' if index == 0 else ''}")
+        print(f"static_error_after_trim_mv = {worst(errors):.4f}")
+        if index == 0:
+            gain = numpy.polyfit(LEVELS, point_density, 1)[0]
+            rin, roff = rail_network(LEVELS, current0 + current1, float(numpy.mean(common)))
+            print(f"gain_after_trim = {gain:.6f}")
+            print(f"offset_after_trim_mv = {1000 * (numpy.interp(0.975, LEVELS, point_density) - 0.525):.4f}")
+            print(f"rin_kohm = {rin / 1e3:.4f}")
+            print(f"roff_kohm = {roff / 1e3:.4f}")
+            print(f"vcm_v = {float(numpy.mean(common)):.5f}")
 
 
 if __name__ == "__main__":

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 
 .subckt railmeter vdda vssa rail vref ibias clk
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + bitstream
 
 * bias and vcm
@@ -12,8 +12,8 @@ xbias      vdda vssa vref ibias vcm bias_int1 bias_int2 bias
 
 * first integrator, rail input and trim
 xintegrator1 vdda vssa rail vref vcm dac1 bias_int1
-+ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-+ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + sum1 sum1 out1 integrator1
 
 * second integrator

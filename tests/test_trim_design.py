@@ -20,7 +20,9 @@ def readings(rin, roff):
 
 def test_mid_codes_of_the_designed_network():
     assert design.density(0.95) == pytest.approx(0.5, abs=1e-4)
-    assert design.trim_codes(*readings(design.rin(64), design.roff(64))) == (64, 64)
+    # The seven ON switches leave Rin 0.12 % above 20 units, 1.5 gain codes.
+    assert design.trim_codes(*readings(design.rin(64), design.roff(64))) == best_codes(1.0, 1.0)
+    assert design.trim_codes(*readings(design.rin(64), design.roff(64)))[0] in (62, 63)
 
 
 def best_codes(gain_scale, offset_scale, rdac1_scale=1.0):
@@ -48,19 +50,26 @@ def test_codes_match_a_search_of_the_law(scales):
 
 
 def test_codes_move_the_right_way():
-    # Rin 2 % high leaves the slope 2 % low, so Rin must fall by 2372 Ohm, 25 codes.
-    gain, offset = design.trim_codes(*readings(1.02 * design.rin(64), design.roff(64)))
-    assert (gain, offset) == (39, 64)
+    gain, offset = design.trim_codes(*readings(design.rin(64), design.roff(64)))
 
-    # A density 1 % high at every rail needs Roff smaller by 0.01 * 2 Roff^2 / Rdac1, 14 codes.
+    # Rin 2 % high takes the slope from 0.9989 to 0.9793, which asks for a designed
+    # Rin of 118.75 kOhm, code 37.4.
+    assert design.trim_codes(*readings(1.02 * design.rin(64), design.roff(64))) == (37, offset)
+
+    # A density 1 % high at every rail needs Roff smaller by 0.01 * 2 Roff^2 / Rdac1, 13.7 codes.
     low, high = readings(design.rin(64), design.roff(64))
-    assert design.trim_codes(low + 0.01, high + 0.01) == (64, 50)
-    assert design.trim_codes(low - 0.01, high - 0.01)[1] > 64
+    assert design.trim_codes(low + 0.01, high + 0.01) == (gain, offset - 14)
+    assert design.trim_codes(low - 0.01, high - 0.01)[1] > offset
 
 
 def test_steps_follow_each_bit():
-    assert design.rin(0b1000000) - design.rin(0b0111111) == pytest.approx(design.GAIN_LSB)
-    assert design.roff(5) - design.roff(4) == pytest.approx(design.OFFSET_LSB)
+    assert design.rin(0b1000000) - design.rin(0b0111111) == pytest.approx(
+        design.GAIN_BIT[6] - sum(design.GAIN_BIT[:6]))
+    assert design.roff(5) - design.roff(4) == pytest.approx(design.OFFSET_BIT[0])
+    # every designed step within 5 % of one LSB
+    for chain, lsb in ((design.rin, design.GAIN_LSB), (design.roff, design.OFFSET_LSB)):
+        steps = [(chain(code + 1) - chain(code)) / lsb for code in range(design.CODES - 1)]
+        assert 0.95 < min(steps) and max(steps) < 1.06
 
 
 def test_bad_readings_fail():

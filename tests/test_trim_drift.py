@@ -6,37 +6,52 @@ import numpy
 import pytest
 
 from measure import MeasurementError, trim_drift
-from measure.trim_drift import GAIN_STEP, OFFSET_STEP
+from measure import trim_design
 
 
-def network_density(rail, gain_factor, offset_error, gain_code=32, offset_code=32):
-    """Density of an ideal rail network whose gain is off by `gain_factor` and whose offset is off by
-    `offset_error`, with the chains at nominal steps."""
-    rail = numpy.asarray(rail, dtype=float)
-    follows = (rail - 0.3) * gain_factor / (1 + (gain_code - 32) * GAIN_STEP)
-    return 0.5 + follows - 0.65 + offset_error + (offset_code - 32) * OFFSET_STEP
+def test_codes_come_from_the_designed_bits():
+    assert trim_drift.trim_codes is trim_design.trim_codes
 
 
-# Known answers
-@pytest.mark.parametrize("gain_factor, offset_error", [(1.02, 0.005), (0.97, -0.012), (1.0, 0.0), (1.035, -0.02)])
-def test_codes_take_out_gain_and_offset(gain_factor, offset_error):
-    low, high = network_density([0.7, 1.25], gain_factor, offset_error)
-    gain_code, offset_code = trim_drift.trim_codes(low, high)
-    assert gain_code == 32 + round((gain_factor - 1) / GAIN_STEP)
-    levels = numpy.linspace(0.6, 1.3, 15)
-    errors = network_density(levels, gain_factor, offset_error, gain_code, offset_code) - (levels - 0.45)
-    assert numpy.max(numpy.abs(errors)) < 0.5 * GAIN_STEP * 0.7 + 0.5 * OFFSET_STEP + 1e-4
+@pytest.mark.parametrize("corner, count", [((27, 1.2), 5), ((110, 1.08), 4), ((0, 1.32), 4)])
+def test_points_hold_the_corner_and_each_end(corner, count):
+    points = trim_drift.judged_points(corner)
+    assert points[0] == corner and len(points) == count
+    assert all(any(numpy.allclose(end, point) for point in points) for end in trim_drift.ENDS)
 
 
-def test_code_directions():
-    gain_high, offset_high = trim_drift.trim_codes(*network_density([0.7, 1.25], 1.01, 0.004))
-    gain_low, offset_low = trim_drift.trim_codes(*network_density([0.7, 1.25], 0.99, -0.004))
-    assert gain_high > 32 > gain_low
-    assert offset_high < 32 < offset_low
+def fake_balance(offsets_mv):
+    """Operating points of the designed network, its density moved by a fixed offset at each temperature and supply."""
+    def balance(name, header, netlist, levels, gain_code, offset_code, folder):
+        temp, vdd = trim_drift.corner_point(header)
+        shift = offsets_mv.get((temp, vdd), 0.0) / 1000
+        levels = numpy.asarray(levels, dtype=float)
+        dac = 0.3 / trim_design.RDAC1
+        into = ((levels - 0.3) / trim_design.rin(gain_code) - 0.3 / trim_design.roff(offset_code)
+                + 2 * dac * shift)
+        return -(into + dac), -(into - dac), numpy.full(len(levels), 0.3)
+    return balance
 
 
-def test_codes_stop_at_the_chain_ends():
-    assert trim_drift.trim_codes(*network_density([0.7, 1.25], 1.2, 0.2)) == (63, 0)
+def test_main_prints_every_point_with_its_label(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 0\n.param vdd=1.32\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # unequal drifts, largest magnitude negative at the hot, high-supply end
+    offsets = {(0, 1.32): 0.4, (0, 1.08): -0.7, (110, 1.08): 1.1, (110, 1.32): -2.2}
+    monkeypatch.setattr(trim_drift, "balance_points", fake_balance(offsets))
+    trim_drift.main([])
+    lines = capsys.readouterr().out.strip().split("\n")
+    figures = [(lines[index - 1], float(line.split(" = ")[1]))
+                for index, line in enumerate(lines) if line.startswith("static_error_after_trim_mv")]
+    assert [label for label, _ in figures] == ["point 0: 0 C, 1.32 V (the corner)", "point 1: 0 C, 1.08 V",
+                                               "point 2: 110 C, 1.08 V", "point 3: 110 C, 1.32 V"]
+    trimmed = [value for _, value in figures]
+    # the trim leaves each point with its own shift less the trim point's, plus quantization
+    assert trimmed == pytest.approx([0.4, -0.7, 1.1, -2.2], abs=0.45)
+    assert min(trimmed) < -1.7
 
 
 def test_rail_network_from_sums():
