@@ -227,3 +227,23 @@ In the first CI with the model, 4 of model_trim's 90 runs gave no value. In thre
 -----------------------------------------------------
 
 Icarus 13 gets $isunknown of a concatenation wrong (it returned 1 for {16'h0001, 1'b1}), so the reset testbench tests each output on its own. The installed OpenSTA works with scenes, and report_worst_slack takes no -corner, so the flow reads each corner's slack with report_checks -scenes. A call of $dist_normal cost about a third of a model step in vvp, so the model draws its noise from a seeded table.
+
+1.39 OFF switches at the vssa end of the offset chain
+------------------------------------------------------
+
+With its switches' sources at vssa the offset chain's OFF switches have no negative gate drive. A single sg13_lv_nmos of 100 um with 0 V on gate and source and 36 mV across it conducts 0.22 uA at ff and 110 C with a 0.13 um channel, 0.85 uA at 0.2 um and 2.7 uA at 0.5 um (operating points of one device, kit models), because the halo raises the threshold of the short channel only. The same device with its source at 0.3 V conducts 0.12 nA. The offset chain is now placed between sum1 and Roff, and both chains' drivers run from gate_level, so every OFF switch sits about 0.3 V below its source. trim_drift at fast_cold (schematic, run drift_fast_cold) now reads -0.09 to +0.61 mV at the corner and the four ends, where the earlier design gave -4.41 mV at 110 C and 1.32 V.
+
+1.40 Width-scaled segments that are not binary
+-----------------------------------------------
+
+Segments of the main unit's length and widths of 2, 4 and 8 um came out 0.6 % above their share of a unit (rppd at tt, 27 C: 3045.9 Ohm at 2 um against 6056.2 Ohm at 1 um), because the kit adds a width offset to the body and not to the heads. The designed step from code 0111111 to 1000000 was then 0.51 LSB. The widths are now n (1 + dw) - dw with dw = 0.0119 um, on the 0.005 um grid (2.01, 4.035 and 8.085 um for the gain chain, 1.505, 3.025, 6.06 and 12.13 um for the offset chain), which gives designed steps of 0.97 to 1.03 LSB (gain) and 0.99 to 1.05 LSB (offset). The ratio of a 2 um segment to a main unit was 0.50294 to 0.50295 at the typical, bcs and wcs resistor corners, so the widths hold at every process.
+
+1.41 ON-switch drift and gate tunnelling of the chains at the ff process (open)
+--------------------------------------------------------------------------------
+
+trim_chains at fast_cold (schematic, run chains_fast_cold2) reads the ON switches' summed resistance over 0 and 110 C by 1.08 and 1.32 V. The gain chain's seven switches move by 24.5 Ohm (limit 20) and the offset chain's by 12.3 Ohm (limit 8). Half of it follows the supply (164.9 against 153.1 Ohm at 0 C for the gain chain), because gate_level follows vdda at the ff process, and half follows temperature. The 14 ON switches also tunnel 10.7 nA into sum1 at 0 C and 1.08 V and 21.1 nA at 110 C and 1.32 V, which the row limit of 0.8 nA for OFF-switch and junction current does not name but which reaches sum1 the same way. The same gate current runs along the chains, so the OFF-current change that the bench reads for the offset chain (-18.5 Ohm at 110 C) is mostly this current and not the OFF switches'. The gain chain reads +1.1 Ohm. A wider switch lowers the drift and raises the tunnelling in proportion, so the open point is the gate level's supply dependence.
+
+1.42 trim_steps time with 128 codes
+------------------------------------
+
+The full sweep takes twice the codes, and the operating point at every carry needs gmin stepping. The typical run took about 24 CPU minutes, so the bench's time limit was raised to 40 minutes.

@@ -195,7 +195,7 @@ def point_deck(name, header, netlist):
         "    let servo = limit * tanh(gm * v(filtered1) / limit) + i(vjoin1)",
         "    let rail_current = -i(vrail_source)",
         f"    echo \"$&index $gain $code $&rail_current $&servo\" >> {name}.dat",
-        f"    print {probes} > {name}_$&index.txt",
+        f"    print {probes} > {name}_$&index",
         "    let index = index + 1",
         "  end",
         "end",
@@ -220,7 +220,7 @@ def read_point(path):
 
 def run_point(name, header, netlist, folder):
     (folder / f"{name}.sp").write_text(point_deck(name, header, netlist))
-    for stale in folder.glob(f"{name}*.txt"):
+    for stale in folder.glob(f"{name}_*"):
         stale.unlink()
     (folder / f"{name}.dat").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -236,7 +236,7 @@ def run_point(name, header, netlist, folder):
     points = {}
     for index, gain, offset, rail_current, other in table:
         gain, offset = int(gain), int(offset)
-        volts = read_point(folder / f"{name}_{int(index)}.txt")
+        volts = read_point(folder / f"{name}_{int(index)}")
         points[(gain, offset)] = Point(volts, rail_current, other, gain, offset)
     return points
 

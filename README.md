@@ -29,7 +29,7 @@ The leaves are xschem schematics in `xschem/`, and `spice/railmeter.spice` joins
 | Leaf | Contents |
 |---|---|
 | bias | 10 uA input mirror with cascoded sinks for both integrators, vcm divider (two 50 kOhm rppd strings) with 5 pF of cap_cmim |
-| integrator1 | rail input network in rppd, 6-bit gain and offset trim chains with NMOS switches and their gate level, Rdac1, Rbal, C1 with RZ and the folded-cascode OTA1 |
+| integrator1 | rail input network in rppd, 7-bit gain and offset trim chains with NMOS switches and their gate level, Rdac1, Rbal, C1 with RZ and the folded-cascode OTA1 |
 | integrator2 | R2, R2g, C2, Cff, Cd with RD and the two-stage Miller OTA2 |
 | comparator | clock buffer, StrongARM latch, SR latch, falling-edge master-slave flip-flop, bit and bitstream drivers |
 | feedback_dac | predrivers from vdda and output inverters supplied from vref |
@@ -47,7 +47,7 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 | vref | analog in | 0.6 V, source of 10 Ohm or less | DAC level, vcm tap, comparator threshold, Rbal, gain-switch gate level |
 | ibias | current in | 10 uA | bias current, sunk into an NMOS diode |
 | clk | digital in | 8 MHz, 50 % duty | modulator clock |
-| trim_gain[5:0], trim_offset[5:0] | digital in | static | trim codes, mid code 100000 before trim |
+| trim_gain[6:0], trim_offset[6:0] | digital in | static | trim codes, mid code 1000000 before trim |
 | bitstream | digital out | 8 MHz | 1 when out2 was above vref, changes on the falling clk edge |
 
 ## 3 Results
@@ -127,7 +127,30 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | vref load | 11 uA | about 9 uA | Rbal adds 2 uA and RGL returns 2.4 to 2.9 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations) |
 | OTA2 current | 150 uA budget | 90 uA | enough for 79 to 87 degrees and settling within 2 % |
 | integrator1 core | 180 x 150 um | 185.5 x 196.7 um | OTA1's fold devices (12 um channels) and the wiring channels, design failure 1.21 |
+| Trim words | 6 bits each | 7 bits each, mid code 1000000 | half-step quantization of 1.0 mV with 6 bits, design review item 30 |
+| Trim segments | short rppd units of 2.72 and 1.66 um | rppd at the main units' 23.3 um, widened for each bit's share of a unit | the short units' heads held their rise from 27 to 110 C to 0.21 % against 1.56 % (design failure 1.29) |
+| Offset chain place | between Roff and vssa, gates from vdda | between sum1 and Roff, gates from gate_level | its OFF switches leaked 0.2 uA per 100 um at ff and 110 C with no negative gate drive (design failure 1.39) |
+| integrator1 core, estimated before drawing | 180 x 150 um | about 200 x 200 um | the chains' segments take about 9,600 um2 of rppd (below) |
 | dac1 predrivers | equal edges after the bit | dac1 rises about 150 ps sooner after the bit than it falls | the comparator's bit falls 136 to 239 ps later than it rises, which skewed dac1's edges by up to 313 ps when timed from the clock (design failure 1.26) |
+
+### 4.1 Trim chains for the layout
+
+Each bit of both chains is one segment in series with a segment switch, bypassed by an equal switch, so every bit holds exactly one ON switch at any code and its step holds no switch resistance. Every segment is rppd at the main units' length of 23.3 um, widened for its share of a unit, and bits 0 to 2 are strips of bit 3's width in parallel. Both chains' drivers are minimum inverters from gate_level. The segments and switches follow.
+
+| Bit | Gain segment (w, strips) | Offset segment (w, strips) |
+|---|---|---|
+| 6 | 1 um, 1 (6056 Ohm) | 1.505 um, 1 (4040 Ohm) |
+| 5 | 2.01 um, 1 | 3.025 um, 1 |
+| 4 | 4.035 um, 1 | 6.06 um, 1 |
+| 3 | 8.085 um, 1 | 12.13 um, 1 |
+| 2 | 8.085 um, 2 | 12.13 um, 2 |
+| 1 | 8.085 um, 4 | 12.13 um, 4 |
+| 0 | 8.085 um, 8 (94.6 Ohm) | 12.13 um, 8 (63.1 Ohm) |
+| switches | MSGn, MBGn: 100 x 0.15 um, 10 fingers | MSOn, MBOn: 200 x 0.15 um, 20 fingers |
+
+Roff is 8.5 main units (ROFF1 to ROFF10) and ROFF11, one 16 um strip of the unit length, which centres Roff at mid code.
+
+The area of the resistor array was estimated from the rppd rules (0.18 um of pSD around the poly, heads of about 0.75 um at each end) and the 1 um gap between devices of the layout script. One row device takes w + 1.36 um of row and 24.8 um of height. The 45 main and dummy units take 106 um of row, the gain chain's 18 strips 153 um, the offset chain's 18 strips 217 um and ROFF11 17 um, about 12,200 um2 against about 3,000 um2 for the array of the 6-bit chains. With C1 (about 10,000 um2), OTA1, the 28 switches (about 3,200 um2, less than the 6-bit chains' 4,800 um2) and their drivers, the core comes to about 40,000 um2, so the aim of 180 x 150 um is not held and a core of about 200 x 200 um is recorded. Segments of half the unit length would halve the chains' share but match the main units only within about 15 ppm/K (rppd at bcs, 0 to 110 C), and were not taken.
 
 ## 5 Use
 
