@@ -247,3 +247,8 @@ trim_chains at fast_cold (schematic, run chains_fast_cold2) reads the ON switche
 ------------------------------------
 
 The full sweep takes twice the codes, and the operating point at every carry needs gmin stepping. The typical run took about 24 CPU minutes, so the bench's time limit was raised to 40 minutes.
+
+1.43 Gain step at the carry of bit 6 short by 0.26 LSB (open)
+--------------------------------------------------------------
+
+trim_steps at typical (schematic, run steps_typ1) gives gain_step_error_lsb = 0.259, at the step from code 63 to 64, against 0.1; the offset chain reads 0.029. An operating point at codes 127 and 0 (typical, 0.975 V) shows every segment within 0.05 Ohm of its designed value, but the segment switch of bit k reads 24.5 Ohm at bit 0 and 30.1 Ohm at bit 6, against 24.6 to 24.7 Ohm for the bypasses at code 0. A switch's source rises with the chain set below it (34 mV under bit 6 at code 127), which raises its ON resistance by about 0.16 Ohm a millivolt, so Rin(63) holds about 10 Ohm that Rin(64) does not, and the bench's Rin, read from two rail levels, doubles it. Switches of the upper bits wider in proportion to the resistance below them (400, 300, 200 and 150 um for bits 6 to 3) would bring the step to about 0.075 LSB by the same estimate, at about twice the gate tunnelling. This was not run.
