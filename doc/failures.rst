@@ -238,4 +238,14 @@ The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN
 1.34 OTA1 at the saturation knee at slow_hot
 ---------------------------------------------
 
-MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics.
+MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics. The wider fold sinks carry more gm, and .noise of integrator1 on the loop fixture at typical (schematics) gives 31.80 nV/rtHz at 31.25 kHz at OTA1's input with the network, against 31.72 before. That is about 1 % more for OTA1's own share. Sinks of 528/16 um gave 31.74 at 1.8 times the area, and 198/12 um leave no room for the 50 mV margins.
+
+1.35 The bias leaf's cascode XM4 in triode (open)
+-------------------------------------------------
+
+The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left are wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The leaf is unchanged.
+
+1.36 MPG in triode at the slow corners (open)
+----------------------------------------------
+
+gate_level sits at vref + 0.35 V (0.95 V), so MPG has 0.11 to 0.13 V at 1.08 V against a vdsat of 0.176 V at 110 C. The saturation bench gives -65 mV at slow_hot and -32 mV at slow_cold. Any source from vdda needs 0.23 V there, so the level would have to come down to 0.85 V or less at 1.08 V. That takes the gain switches' gate drive from about 0.63 to 0.53 V and changes their ON resistance and its drift, so it belongs with the rework of the trim chains. MPG and RGL are unchanged.

@@ -127,6 +127,8 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | vref load | 11 uA | about 9 uA | Rbal adds 2 uA and RGL returns 2.4 to 2.9 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations) |
 | OTA2 current | 150 uA budget | 90 uA | enough for 79 to 87 degrees and settling within 2 % |
 | integrator1 core | 180 x 150 um | 185.5 x 196.7 um | OTA1's fold devices (12 um channels) and the wiring channels, design failure 1.21 |
+| OTA1 mirror-side cascode | none | MN5 (160/1 um) under x, gate at the fold cascode level plus 5 uA through RBY | MN3's drain followed x, which follows vdda, and OTA1's input error drifted 0.28 mV at the ff process (design failure 1.33) |
+| OTA1 fold sinks, PMOS cascodes | 198/12 um, 40/0.5 um | 396/12 um, 80/0.5 um | 50 mV above vdsat at slow_hot with MN5 in the mirror branch (design failure 1.34) |
 | dac1 predrivers | equal edges after the bit | dac1 rises about 150 ps sooner after the bit than it falls | the comparator's bit falls 136 to 239 ps later than it rises, which skewed dac1's edges by up to 313 ps when timed from the clock (design failure 1.26) |
 
 ## 5 Use
