@@ -252,3 +252,25 @@ The full sweep takes twice the codes, and the operating point at every carry nee
 --------------------------------------------------------------
 
 trim_steps at typical (schematic, run steps_typ1) gives gain_step_error_lsb = 0.259, at the step from code 63 to 64, against 0.1; the offset chain reads 0.029. An operating point at codes 127 and 0 (typical, 0.975 V) shows every segment within 0.05 Ohm of its designed value, but the segment switch of bit k reads 24.5 Ohm at bit 0 and 30.1 Ohm at bit 6, against 24.6 to 24.7 Ohm for the bypasses at code 0. A switch's source rises with the chain set below it (34 mV under bit 6 at code 127), which raises its ON resistance by about 0.16 Ohm a millivolt, so Rin(63) holds about 10 Ohm that Rin(64) does not, and the bench's Rin, read from two rail levels, doubles it. Switches of the upper bits wider in proportion to the resistance below them (400, 300, 200 and 150 um for bits 6 to 3) would bring the step to about 0.075 LSB by the same estimate, at about twice the gate tunnelling. This was not run.
+
+1.33 OTA1's input error followed the supply through the mirror node
+--------------------------------------------------------------------
+
+Item 1.16 left OTA1's input error moving with supply and temperature. Operating points of integrator1 on the loop fixture (schematics, no mismatch, out1 held at 0.500 V) showed its cause in the fold nodes. The mirror node x sits at vdda less the Vsg of MP3 (0.60 to 1.00 V over the corners) while out1 sits at 0.5 V. The NMOS cascodes reach a gm/gds of only 28 to 39 at 2 um and about 41 at 4 um, and the long NMOS of this kit keep a gds near a quarter of their drain current per volt even at 12 um, so f1 moved by 1/40 of x - out1 (8 mV at tt, 27 C, 1.32 V). The output conductance of MN1 and MP1 (19 uS together) turned that into 0.5 to 0.8 mV/V at the input. Wider MN1 and MN2 alone, MP3 and MP4 at a quarter of their W/L, and longer MN3 and MN4 each took less than half of the drift away.
+
+The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN3. vby is the fold cascode's gate level plus 5 uA through RBY (136 um of rppd), so MN3's drain (node y) sits about 0.2 V above f1 whatever the supply, and MN3 and MN4 see nearly equal drains. MPC now feeds vby. With out1 held at 0.500 V the input error moves by at most 0.030 mV from its value at 27 C and 1.2 V, over 0 to 110 C and 1.08 to 1.32 V at each of tt, ss and ff (against 0.28 mV at ff before). The loop fixture's own servo holds out1 at 0.496 V, and Rbal and R2 then leave 0.12 uA on out1, which adds a term that follows gm of the input pair (up to 0.053 mV of drift in ota1_input_mv).
+
+1.34 OTA1 at the saturation knee at slow_hot
+---------------------------------------------
+
+MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics. The wider fold sinks carry more gm, and .noise of integrator1 on the loop fixture at typical (schematics) gives 31.80 nV/rtHz at 31.25 kHz at OTA1's input with the network, against 31.72 before. That is about 1 % more for OTA1's own share. Sinks of 528/16 um gave 31.74 at 1.8 times the area, and 198/12 um leave no room for the 50 mV margins.
+
+1.35 The bias leaf's cascode XM4 in triode (open)
+-------------------------------------------------
+
+The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left are wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The leaf is unchanged.
+
+1.36 MPG in triode at the slow corners (open)
+----------------------------------------------
+
+gate_level sits at vref + 0.35 V (0.95 V), so MPG has 0.11 to 0.13 V at 1.08 V against a vdsat of 0.176 V at 110 C. The saturation bench gives -65 mV at slow_hot and -32 mV at slow_cold. Any source from vdda needs 0.23 V there, so the level would have to come down to 0.85 V or less at 1.08 V. That takes the gain switches' gate drive from about 0.63 to 0.53 V and changes their ON resistance and its drift, so it belongs with the rework of the trim chains. MPG and RGL are unchanged.

@@ -131,6 +131,8 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | Trim segments | short rppd units of 2.72 and 1.66 um | rppd at the main units' 23.3 um, widened for each bit's share of a unit | the short units' heads held their rise from 27 to 110 C to 0.21 % against 1.56 % (design failure 1.29) |
 | Offset chain place | between Roff and vssa, gates from vdda | between sum1 and Roff, gates from gate_level | its OFF switches leaked 0.2 uA per 100 um at ff and 110 C with no negative gate drive (design failure 1.39) |
 | integrator1 core, estimated before drawing | 180 x 150 um | about 200 x 200 um | the chains' segments take about 9,600 um2 of rppd (below) |
+| OTA1 mirror-side cascode | none | MN5 (160/1 um) under x, gate at the fold cascode level plus 5 uA through RBY | MN3's drain followed x, which follows vdda, and OTA1's input error drifted 0.28 mV at the ff process (design failure 1.33) |
+| OTA1 fold sinks, PMOS cascodes | 198/12 um, 40/0.5 um | 396/12 um, 80/0.5 um | 50 mV above vdsat at slow_hot with MN5 in the mirror branch (design failure 1.34) |
 | dac1 predrivers | equal edges after the bit | dac1 rises about 150 ps sooner after the bit than it falls | the comparator's bit falls 136 to 239 ps later than it rises, which skewed dac1's edges by up to 313 ps when timed from the clock (design failure 1.26) |
 
 ### 4.1 Trim chains for the layout
