@@ -36,7 +36,7 @@ import math
 import pathlib
 import re
 import subprocess
-from collections import defaultdict
+from collections import defaultdict, namedtuple
 
 import numpy
 
@@ -50,10 +50,31 @@ from measure.waveform import falling_edges, read_columns, rising_edges, sample
 ROOT    = pathlib.Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "loop_fixture.spice"
 
-NAMES = [
-    "temp", "vdd", "vref", "vcm",
-    "rin_zero", "rin_bit0", "rin_bit1", "rin_bit2", "rin_bit3", "rin_bit4", "rin_bit5",
-    "roff_zero", "roff_bit0", "roff_bit1", "roff_bit2", "roff_bit3", "roff_bit4", "roff_bit5",
+def chain_names(chain, bits):
+    return [f"{chain}_bit{n}" for n in range(bits)]
+
+
+def parameter_names(bits):
+    """Names of a parameter file for trim words of `bits` bits, in the file's order."""
+    return ["temp", "vdd", "vref", "vcm", "rin_zero", *chain_names("rin", bits), "roff_zero",
+            *chain_names("roff", bits), *OTHER_NAMES]
+
+
+def static_names(bits):
+    return STATIC_NAMES + chain_names("rin", bits) + chain_names("roff", bits)
+
+
+def word_bits(values):
+    """Width of the trim words that a set of values holds chain steps for."""
+    bits = 0
+    while f"rin_bit{bits}" in values:
+        bits += 1
+    if bits == 0 or f"roff_bit{bits - 1}" not in values or f"roff_bit{bits}" in values:
+        raise MeasurementError(f"the values hold {bits} gain chain steps and no matching offset chain steps")
+    return bits
+
+
+OTHER_NAMES = [
     "rdac1", "dac1_high", "dac1_low", "dac2_high", "dac2_low",
     "dac1_rise_delay", "dac1_fall_delay", "dac_edge_time", "leak1",
     "c1", "rz", "rbal", "ota1_gain", "ota1_gbw", "ota1_offset", "out1_min", "out1_max",
@@ -64,31 +85,34 @@ NAMES = [
 STATIC_NAMES = [
     "temp", "vdd", "vref", "vcm", "rin_zero", "roff_zero", "rdac1", "dac1_high", "dac1_low",
     "dac2_high", "dac2_low", "leak1", "ota1_gain", "ota1_offset", "ota2_offset",
-] + [f"{chain}_bit{n}" for chain in ("rin", "roff") for n in range(6)]
+]
 
-BITS            = 6
-MID_CODE        = 32
-FULL_CODE       = 63
-LOW_RAIL        = 0.7
-HIGH_RAIL       = 1.25
-STEP_RAIL       = 0.975
-OUT1_HELD       = 0.5
-OUT2_HELD       = 0.6
-PERIOD          = 125e-9
-NOISE_FREQUENCY = 31.25e3
-BALANCE_LIMIT   = 1e-4
-BIT_STEPS       = 4
+LOW_RAIL         = 0.7
+HIGH_RAIL        = 1.25
+STEP_RAIL        = 0.975
+OUT1_HELD        = 0.5
+OUT2_HELD        = 0.6
+PERIOD           = 125e-9
+NOISE_FREQUENCY  = 31.25e3
+BAND_LOW         = 5 * 8e6 / 65536     # lowest bin of the spectrum's band
+NOISE_PER_DECADE = 10
+THERMAL_SHARE    = 0.05
+BALANCE_LIMIT    = 1e-4
+BIT_STEPS        = 4
 
 FAILURES = re.compile(r"(?mi)^\s*error\b|singular|no convergence|without convergence|timestep too small|aborted")
 
 
 class Parameters(dict):
-    """Parameter values by name, with the comment lines and checks of the runs that gave them."""
+    """Parameter values by name, with the comment lines and checks of the runs that gave them.
+
+    sources names the point that each value was read at, where values of several points are merged."""
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
         self.comments = []
         self.checks = {}
+        self.sources = {}
 
 
 # ------------------------------------------------------------------------------
@@ -227,14 +251,36 @@ def capacitance_query(instance, element):
     return f"@c.{instance}.{element.name}[capacitance]"
 
 
+def trim_width(ports):
+    """Bits of each trim word, from integrator1's pins trim_gain0.. and trim_offset0..."""
+    widths = []
+    for word in ("trim_gain", "trim_offset"):
+        numbers = sorted(int(port[len(word):]) for port in ports if re.fullmatch(rf"{word}\d+", port))
+        if not numbers or numbers != list(range(len(numbers))):
+            raise MeasurementError(f"integrator1's {word} pins are not numbered 0 to N-1: {numbers}")
+        widths.append(len(numbers))
+    if widths[0] != widths[1]:
+        raise MeasurementError(f"integrator1 has {widths[0]} gain and {widths[1]} offset trim pins")
+    return widths[0]
+
+
+def trim_width_of(netlist_path):
+    try:
+        text = pathlib.Path(netlist_path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist_path}: {error}") from None
+    return trim_width(read_subcircuit(text, "integrator1")[0])
+
+
 class Circuit:
     """The nodes and elements of the two integrators that the runs read."""
 
     def __init__(self, netlist_text):
         ports1, elements1 = read_subcircuit(netlist_text, "integrator1")
         ports2, elements2 = read_subcircuit(netlist_text, "integrator2")
+        self.bits = trim_width(ports1)
         nodes1 = {node for element in elements1 for node in element.nodes}
-        for node in [f"gain{n}" for n in range(1, BITS + 1)] + [f"offset{n}" for n in range(1, BITS + 1)]:
+        for node in [f"gain{n}" for n in range(1, self.bits + 1)] + [f"offset{n}" for n in range(1, self.bits + 1)]:
             if node not in nodes1 or node in ports1:
                 raise MeasurementError(f"integrator1 has no inner node {node}")
 
@@ -280,7 +326,7 @@ class Circuit:
             "out2":         "v(out2)",
             "gate_current": "i(vjoin1)",
         }
-        for n in range(1, BITS + 1):
+        for n in range(1, self.bits + 1):
             values[f"gain_node{n}"] = f"v(xintegrator1.gain{n})"
             values[f"offset_node{n}"] = f"v(xintegrator1.offset{n})"
         return values
@@ -388,45 +434,63 @@ def state_label(rail, gain, offset, bit):
 # Static balance
 # ------------------------------------------------------------------------------
 
-def static_states(codes):
-    """(rail, gain, offset, bit) of every operating point, and the codes that the network is read at."""
+def mid_code(bits):
+    return 2 ** (bits - 1)
+
+
+def full_code(bits):
+    return 2 ** bits - 1
+
+
+def static_states(codes, bits, chains=True):
+    """(rail, gain, offset, bit) of every operating point, and the codes that the network is read at.
+
+    chains=False leaves out the runs at codes 0 and full that measure the chain steps."""
     if codes is None:
-        reference = (MID_CODE, MID_CODE)
-        states = [(rail, MID_CODE, MID_CODE, bit) for rail in (LOW_RAIL, HIGH_RAIL) for bit in (0, 1)]
-        states += [(STEP_RAIL, code, code, bit) for code in (0, FULL_CODE) for bit in (0, 1)]
+        middle = mid_code(bits)
+        reference = (middle, middle)
+        states = [(rail, middle, middle, bit) for rail in (LOW_RAIL, HIGH_RAIL) for bit in (0, 1)]
+        if chains:
+            states += [(STEP_RAIL, code, code, bit) for code in (0, full_code(bits)) for bit in (0, 1)]
     else:
         reference = tuple(int(code) for code in codes)
-        if not all(0 <= code < 2 ** BITS for code in reference):
+        if not all(0 <= code < 2 ** bits for code in reference):
             raise MeasurementError(f"trim codes {codes} out of range")
         states = [(STEP_RAIL, *reference, bit) for bit in (0, 1)]
     return states, reference
 
 
-def code_bits(code):
-    return [n for n in range(BITS) if code >> n & 1]
+def code_bits(code, bits):
+    return [n for n in range(bits) if code >> n & 1]
 
 
-def stage_resistances(state, chain):
-    """Resistance of each of a chain's six stages from the voltages across them."""
+def stage_resistances(state, chain, bits):
+    """Resistance of each stage of a chain from the voltages across them."""
     if chain == "rin":
-        nodes = [state["sum1"]] + [state[f"gain_node{n}"] for n in range(1, BITS + 1)]
+        nodes = [state["sum1"]] + [state[f"gain_node{n}"] for n in range(1, bits + 1)]
         current = state["rail_current"]
     else:
-        nodes = [0.0] + [state[f"offset_node{n}"] for n in range(1, BITS + 1)]
+        nodes = [0.0] + [state[f"offset_node{n}"] for n in range(1, bits + 1)]
         current = state["roff_current"]
     if not current > 0:
         raise MeasurementError(f"no current through the {chain} chain")
-    return [(nodes[n + 1] - nodes[n]) / current for n in range(BITS)]
+    return [(nodes[n + 1] - nodes[n]) / current for n in range(bits)]
 
 
-def chain_steps(zero, full):
-    """Per-bit steps of both chains from the runs at codes 0 and 63."""
+def chain_steps(zero, full, bits):
+    """Per-bit steps of both chains from the runs at codes 0 and full."""
     steps = {}
     for chain in ("rin", "roff"):
-        lowest, highest = stage_resistances(zero, chain), stage_resistances(full, chain)
-        for n in range(BITS):
+        lowest, highest = stage_resistances(zero, chain, bits), stage_resistances(full, chain, bits)
+        for n in range(bits):
             steps[f"{chain}_bit{n}"] = highest[n] - lowest[n]
     return steps
+
+
+def switch_resistances(state, codes, bits):
+    """Summed stage resistance of the bypassed stages (switches on) of each chain at the given codes."""
+    return {chain: sum(stage for n, stage in enumerate(stage_resistances(state, chain, bits)) if not code >> n & 1)
+            for chain, code in zip(("rin", "roff"), codes)}
 
 
 def fit_static(states, reference):
@@ -480,7 +544,7 @@ def fit_static(states, reference):
 
 
 def network(values, chain, code):
-    return values[f"{chain}_zero"] + sum(values[f"{chain}_bit{n}"] for n in code_bits(code))
+    return values[f"{chain}_zero"] + sum(values[f"{chain}_bit{n}"] for n in code_bits(code, word_bits(values)))
 
 
 def model_density(values, rail, gain, offset, out1_levels):
@@ -506,7 +570,7 @@ def balance_errors(values, states):
     return errors
 
 
-def static_values(states, reference, point, codes, steps):
+def static_values(states, reference, point, codes, steps, bits):
     """Static parameters from the runs' records, keyed by (rail, gain, offset, bit)."""
     temp, vdd = point
     fitted = fit_static(states, reference)
@@ -514,21 +578,27 @@ def static_values(states, reference, point, codes, steps):
     values.update({name: fitted[name] for name in ("vref", "vcm", "rdac1", "dac1_high", "dac1_low", "dac2_high",
                                                    "dac2_low", "leak1", "ota1_gain", "ota1_offset", "ota2_offset")})
     gain_code, offset_code = reference
+    full = full_code(bits)
     if codes is None:
-        values.update(chain_steps(states[(STEP_RAIL, 0, 0, 0)], states[(STEP_RAIL, FULL_CODE, FULL_CODE, 0)]))
-        values.comments.append(f"chain steps from the voltage across each stage at codes 0 and {FULL_CODE}, "
+        values.update(chain_steps(states[(STEP_RAIL, 0, 0, 0)], states[(STEP_RAIL, full, full, 0)], bits))
+        values.comments.append(f"chain steps from the voltage across each stage at codes 0 and {full}, "
                                f"{temp:g} C and {vdd:g} V")
     else:
         if steps is None:
             raise MeasurementError("held codes need the chain steps of a run with codes=None")
         scale = fitted["rdac1"] / steps["rdac1"]
+        if word_bits(steps) != bits:
+            raise MeasurementError(f"chain steps of {word_bits(steps)} bits for trim words of {bits}")
         for chain in ("rin", "roff"):
-            for n in range(BITS):
+            for n in range(bits):
                 values[f"{chain}_bit{n}"] = scale * steps[f"{chain}_bit{n}"]
         values.comments.append(f"chain steps from the run at {steps['temp']:g} C and {steps['vdd']:g} V, "
                                f"scaled by the ratio of Rdac1 here to Rdac1 there ({scale:.6f})")
-    values["rin_zero"] = fitted["rin"] - sum(values[f"rin_bit{n}"] for n in code_bits(gain_code))
-    values["roff_zero"] = fitted["roff"] - sum(values[f"roff_bit{n}"] for n in code_bits(offset_code))
+    values["rin_zero"] = fitted["rin"] - sum(values[f"rin_bit{n}"] for n in code_bits(gain_code, bits))
+    values["roff_zero"] = fitted["roff"] - sum(values[f"roff_bit{n}"] for n in code_bits(offset_code, bits))
+    switches = switch_resistances(states[(STEP_RAIL, *reference, 0)], reference, bits) \
+        if (STEP_RAIL, *reference, 0) in states else {}
+    values.checks.update({f"{chain}_switches": resistance for chain, resistance in switches.items()})
     values.comments.append(f"rin_zero and roff_zero set so that Rin and Roff at gain code {gain_code} and offset "
                            f"code {offset_code} equal the values simulated at this point")
     values.comments.append("Roff is read from the current entering the offset chain at sum1, so leak1 holds every "
@@ -636,11 +706,35 @@ def read_noise(path):
     return values
 
 
-def thermal_share(noise):
-    """Share of the output noise power that rppd elements' thermal noise makes."""
+def thermal_share(noise, instance="xintegrator1"):
+    """Share of the output noise power that the thermal noise of one leaf's rppd elements makes."""
     thermal = sum(value ** 2 for name, value in noise.items()
-                  if name.startswith("onoise_n.") and name.endswith(".nr1_body thermal noise"))
+                  if name.startswith(f"onoise_n.{instance}.") and name.endswith(".nr1_body thermal noise"))
     return thermal / noise["onoise_spectrum"] ** 2
+
+
+def read_band(path):
+    """Rail-referred noise density whose power over the band equals the integrated input noise."""
+    values = read_noise_totals(path)
+    return values["inoise_total"] / math.sqrt(NOISE_FREQUENCY - BAND_LOW)
+
+
+def read_noise_totals(path):
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    values = {}
+    for line in filter(str.strip, lines):
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value) if equals else math.nan
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line '{line}'") from None
+    for name in ("inoise_total", "onoise_total"):
+        if not (name in values and math.isfinite(values[name]) and values[name] > 0):
+            raise MeasurementError(f"{path}: no {name}")
+    return values
 
 
 DYNAMIC_ADDITIONS = [
@@ -656,38 +750,47 @@ DYNAMIC_ADDITIONS = [
 LIMITS = {"out1": "v(out1)", "out2": "v(out2)", "bit_level": "v(bit_source)"}
 
 
-def dynamic_control(circuit, label, vdd, codes):
+# Every analysis solves its own operating point, about 1.1 s of gmin stepping,
+# so a lean set leaves out the noise of each element and the output limits.
+def dynamic_control(circuit, label, vdd, codes, lean=False):
     gain_code, offset_code = codes
     control = ["delete all"] + state_control(STEP_RAIL, gain_code, offset_code, 1, vdd)
 
-    # noise, DAC held at bit 1
-    control += ["alter vrail_source acmag = 1",
-                f"noise v(out1) vrail_source lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY} 1",
-                f"print all > {label}_noise.txt",
+    # noise, DAC held at bit 1: each element at the band edge, then the band
+    control += ["alter vrail_source acmag = 1"]
+    if not lean:
+        control += [f"noise v(out1) vrail_source lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY} 1",
+                    f"print all > {label}_noise.txt"]
+    control += [f"noise v(out1) vrail_source dec {NOISE_PER_DECADE} {BAND_LOW} {NOISE_FREQUENCY}",
+                f"print inoise_total onoise_total > {label}_band.txt",
                 "alter vrail_source acmag = 0"]
 
     # both loops, voltage and current injection
+    sweep = f"ac dec {10 if lean else 20} 10 1g"
     for n, nodes in ((1, "v(sum1) v(sum1_amp) v(out1) v(vcm)"), (2, "v(sum2) v(sum2_amp) v(out2) v(vcm)")):
-        control += [f"alter vjoin{n} acmag = 1", "ac dec 20 10 1g", f"wrdata {label}_voltage{n}.dat {nodes}",
-                    f"alter vjoin{n} acmag = 0", f"alter ijoin{n} acmag = 1", "ac dec 20 10 1g",
+        control += [f"alter vjoin{n} acmag = 1", sweep, f"wrdata {label}_voltage{n}.dat {nodes}",
+                    f"alter vjoin{n} acmag = 0", f"alter ijoin{n} acmag = 1", sweep,
                     f"wrdata {label}_current{n}.dat i(vjoin{n})", f"alter ijoin{n} acmag = 0"]
 
     # element values, then both outputs driven to their limits
     control += record_control(f"{label}_dynamic.txt", "elements", circuit.element_values())
+    if lean:
+        return control
     control += ["alter rservo_off1 = 1", "alter rservo_off2 = 1"]
     control += sweep_records(f"{label}_dynamic.txt", lambda bit: f"limits_{bit}", LIMITS, vdd)
     return control + ["alter rservo_off1 = 1e12", "alter rservo_off2 = 1e12"]
 
 
-def dynamic_values(circuit, folder, label, vdd):
+def dynamic_values(circuit, folder, label, vdd, lean=False):
     folder = pathlib.Path(folder)
     values = Parameters()
-    noise = read_noise(folder / f"{label}_noise.txt")
-    values["noise_density"] = noise["inoise_spectrum"]
-    share = thermal_share(noise)
-    if not share > 0.01:
-        raise MeasurementError(f"rppd thermal noise makes {100 * share:.2g} % of the output noise")
-    values.checks["rppd_thermal_share"] = share
+    values["noise_density"] = read_band(folder / f"{label}_band.txt")
+    if not lean:
+        noise = read_noise(folder / f"{label}_noise.txt")
+        share = thermal_share(noise)
+        if not share > THERMAL_SHARE:
+            raise MeasurementError(f"integrator1's rppd thermal noise makes {100 * share:.2g} % of the output noise")
+        values.checks.update(rppd_thermal_share=share, edge_noise_density=noise["inoise_spectrum"])
 
     for n in (1, 2):
         frequency, (summing, amplifier, output, common) = read_ac(folder / f"{label}_voltage{n}.dat", 4)
@@ -701,25 +804,32 @@ def dynamic_values(circuit, folder, label, vdd):
     values["ota2_gain"] = values.checks.pop("ota2_ac_gain")
 
     records = read_records(folder / f"{label}_dynamic.txt", [])
-    for record, names in (("elements", circuit.element_values()), ("limits_0", LIMITS), ("limits_1", LIMITS)):
+    wanted = [("elements", circuit.element_values())] + ([] if lean else [("limits_0", LIMITS), ("limits_1", LIMITS)])
+    for record, names in wanted:
         if record not in records or any(name not in records[record] for name in names):
             raise MeasurementError(f"dynamic run wrote no complete record {record}")
+    values.update(circuit.passives(records["elements"]))
+    values.comments.append("ota1_gbw and ota2_gbw are the loop gains' unity crossings in their integrators "
+                           "(voltage and current injection at sum1_amp and sum2_amp)")
+    if lean:
+        values.comments.append(f"noise_density is the white density with the in-band power of .noise's input noise "
+                               f"from {BAND_LOW:.0f} Hz to {NOISE_FREQUENCY:g} Hz, an estimate")
+        return values
     for bit in (0, 1):
         if abs(records[f"limits_{bit}"]["bit_level"] - bit * vdd) > 1e-6:
             raise MeasurementError(f"the limits at bit {bit} were taken with the bit at "
                                    f"{records[f'limits_{bit}']['bit_level']:.6g} V")
-    values.update(circuit.passives(records["elements"]))
     low, high = records["limits_0"], records["limits_1"]
     values["out1_min"], values["out1_max"] = low["out1"], high["out1"]
     values["out2_min"], values["out2_max"] = high["out2"], low["out2"]
     if not (values["out1_max"] > values["out1_min"] and values["out2_max"] > values["out2_min"]):
         raise MeasurementError("an output does not swing both ways with its servo off")
 
-    values.comments.append(f"noise_density is inoise of .noise at {NOISE_FREQUENCY:g} Hz with the DAC held at bit 1, "
-                           "an estimate because ngspice has no periodic noise analysis "
-                           f"(rppd thermal noise {100 * share:.0f} % of the output noise power)")
-    values.comments.append("ota1_gbw and ota2_gbw are the loop gains' unity crossings in their integrators "
-                           "(voltage and current injection at sum1_amp and sum2_amp)")
+    values.comments.append(f"noise_density is the white density with the in-band power of .noise's input noise "
+                           f"from {BAND_LOW:.0f} Hz to {NOISE_FREQUENCY:g} Hz, flicker included, with the DAC held "
+                           "at bit 1; it is an estimate, because ngspice has no periodic noise analysis "
+                           f"({1e9 * noise['inoise_spectrum']:.0f} nV/rtHz at {NOISE_FREQUENCY:g} Hz alone; "
+                           f"integrator1's rppd thermal noise {100 * share:.0f} % of the output noise power there)")
     values.comments.append("ota1_gain from the two bit states with out2 servo-held, so R2 loads out1 as in the loop")
     return values
 
@@ -729,9 +839,6 @@ def dynamic_values(circuit, folder, label, vdd):
 # ------------------------------------------------------------------------------
 
 CLOCK_DELAY    = 50e-9
-TRACK_CYCLES   = 14
-FIRST_STEP     = 6e-3                   # out2 move a cycle at the start, V
-STEP_RATIO     = 0.78                   # each cycle's move over the one before
 BIT_PULSE      = 40e-9
 TRACK_LOAD     = 2.5e-12                # C2, which the tracking current charges
 DECISION_LOAD  = 45e-15                 # bit wire and the DAC's two input inverters
@@ -741,10 +848,40 @@ TRACK_SHIFT    = 16e-3                  # start offset of a second track, V
 OUT2_TARGET    = 0.6
 
 
-def transient_schedule():
+class Track(namedtuple("Track", "first_step ratio cycles")):
+    """out2's move in the first cycle (V), each cycle's move over the one before, and the cycles tracked."""
+
+    @property
+    def finest(self):
+        return self.first_step * self.ratio ** self.cycles
+
+    @property
+    def reach(self):
+        return self.first_step / (1 - self.ratio)
+
+
+# The full track finds a trip anywhere within 27 mV of out2's start.
+FULL_TRACK = Track(6e-3, 0.78, 14)
+
+
+class Pulses(namedtuple("Pulses", "centre")):
+    """A short transient: out2 driven PULSE_SWING below, above and below `centre` (V) at three decisions.
+
+    It gives the bit's and the DAC's delays where the comparator's trips are
+    already known, in 4 cycles against the full track's 15."""
+    cycles = 3
+    ratio = 0.5
+
+
+PULSE_SWING = 10e-3                     # out2 from the trips at each forced decision, V
+PULSE_START = 5e-9                      # drive after a decision edge, s
+PULSE_WIDTH = 115e-9
+
+
+def transient_schedule(track=FULL_TRACK):
     """End of the tracking, the tracking current's time constant and the bit's rise."""
-    track_end = CLOCK_DELAY + TRACK_CYCLES * PERIOD
-    decay = PERIOD / math.log(1 / STEP_RATIO)
+    track_end = CLOCK_DELAY + track.cycles * PERIOD
+    decay = PERIOD / math.log(1 / track.ratio)
     return track_end, decay, track_end + 0.3 * PERIOD
 
 
@@ -789,21 +926,39 @@ def edge_times(time, signal, start, high, low, rising):
 # The tracking current is zero at the operating point, because the frozen servo
 # would otherwise take it up and cancel it for the whole run. Its supply is the
 # deck's parameter vdd, so that alterparam moves it with the point.
+def track_settings(track):
+    _, decay, _ = transient_schedule(track)
+    if isinstance(track, Pulses):
+        return {"track_current": 0, "track_decay": decay, "force_current": TRACK_LOAD * 2 * PULSE_SWING / PULSE_WIDTH}
+    return {"track_current": TRACK_LOAD * track.first_step / PERIOD, "track_decay": decay, "force_current": 0}
+
+
+# The forced drive lifts out2 by twice PULSE_SWING between the first and second
+# decisions and lowers it again before the third; a current into sum2 lowers out2.
 def transient_additions():
-    _, decay, _ = transient_schedule()
-    current = TRACK_LOAD * FIRST_STEP / PERIOD
+    settings = " ".join(f"{name}={value}" for name, value in track_settings(FULL_TRACK).items())
+    windows = [(CLOCK_DELAY + n * PERIOD + PULSE_START, CLOCK_DELAY + n * PERIOD + PULSE_START + PULSE_WIDTH)
+               for n in (0, 1)]
+    (up_start, up_end), (down_start, down_end) = windows
     return [
+        f".param {settings}",
         f"cdecision decision 0 {DECISION_LOAD}",
-        f"btrack 0 sum2 i=(time < 1n ? 0 : {current} * exp(-time / {decay})) * tanh((v(decision) - {{vdd / 2}}) / 0.05)",
+        "btrack 0 sum2 i=(time < 1n ? 0 : {track_current} * exp(-time / {track_decay})) * "
+        "tanh((v(decision) - {vdd / 2}) / 0.05)",
+        f"bforce 0 sum2 i={{force_current}} * ((time > {up_start} && time < {up_end}) ? -1 : "
+        f"((time > {down_start} && time < {down_end}) ? 1 : 0))",
     ]
 
 
-def transient_control(label, vdd, codes, maximum_step=MAXIMUM_STEP, start_shift=0.0):
+def transient_control(label, vdd, codes, maximum_step=MAXIMUM_STEP, start_shift=0.0, track=FULL_TRACK):
     gain_code, offset_code = codes
-    _, _, bit_rise = transient_schedule()
+    _, _, bit_rise = transient_schedule(track)
     stop = bit_rise + BIT_PULSE + 15e-9
     signals = "v(clk) v(out2) v(decision) v(vref) v(bit) v(dac1)"
-    shifted = [f"alterparam out2_target={OUT2_TARGET + start_shift}", "reset"] if start_shift else []
+    settings = [f"alterparam {name}={value}" for name, value in track_settings(track).items()]
+    if isinstance(track, Pulses):
+        start_shift += track.centre - PULSE_SWING - OUT2_TARGET
+    shifted = settings + [f"alterparam out2_target={OUT2_TARGET + start_shift}", "reset"]
     restored = [f"alterparam out2_target={OUT2_TARGET}", "reset"] if start_shift else []
     return ["delete all", f"save {signals}"] + shifted + state_control(STEP_RAIL, gain_code, offset_code, 0, vdd) + [
         f"alter @vclk[pulse] = [ 0 {vdd} {CLOCK_DELAY} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD} ]",
@@ -813,29 +968,34 @@ def transient_control(label, vdd, codes, maximum_step=MAXIMUM_STEP, start_shift=
     ] + restored
 
 
-def stuck_decision(folder, label):
+def stuck_decision(folder, label, track=FULL_TRACK):
     """The decision that a track kept to its end, +1 for a one, -1 for a zero."""
     time, (_, _, decision, _, _, _) = read_columns(pathlib.Path(folder) / f"{label}_transient.dat", 6)
-    track_end, _, _ = transient_schedule()
+    track_end, _, _ = transient_schedule(track)
     return 1 if numpy.interp(track_end, time, decision) > numpy.max(decision) / 2 else -1
 
 
-def transient_values(folder, label, vdd, levels):
+def transient_values(folder, label, vdd, levels, track=FULL_TRACK):
     time, (clock, out2, decision, vref, bit, dac1) = read_columns(pathlib.Path(folder) / f"{label}_transient.dat", 6)
-    return comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels)
+    return comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels, track)
 
 
-def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels):
-    track_end, _, _ = transient_schedule()
+def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels, track=FULL_TRACK):
+    track_end, _, _ = transient_schedule(track)
     values = Parameters()
 
     # trip points from the tracking
     edges, inputs, decided = decisions(time, clock, out2, decision, vdd)
     tracked = edges < track_end
-    upward, downward = trip_points(inputs[tracked], decided[tracked])
-    reference = float(numpy.mean(sample(time, vref, edges[tracked])))
-    values["comp_offset"] = 0.5 * (upward + downward) - reference
-    values["comp_hysteresis"] = upward - downward
+    if isinstance(track, Pulses):
+        if list(decided[tracked][:3]) != [False, True, False]:
+            raise MeasurementError(f"the comparator took {list(decided[tracked][:3].astype(int))} from out2 driven "
+                                   f"{1e3 * PULSE_SWING:g} mV below, above and below its trips")
+    else:
+        upward, downward = trip_points(inputs[tracked], decided[tracked])
+        reference = float(numpy.mean(sample(time, vref, edges[tracked])))
+        values["comp_offset"] = 0.5 * (upward + downward) - reference
+        values["comp_hysteresis"] = upward - downward
 
     # The bit's own rise and fall delays differ; their mean is the bit delay and
     # each difference goes into the DAC edge that follows, so that the model's
@@ -860,9 +1020,13 @@ def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels
     values["dac_edge_time"] = 0.5 * (fall_edge + rise_edge)
     values.checks.update(bit_rise_delay=float(rise), bit_fall_delay=float(fall), dac1_fall_edge=float(fall_edge),
                          dac1_rise_edge=float(rise_edge))
-    values.comments.append("comp_offset and comp_hysteresis from out2 tracking the threshold in steps shrinking "
-                           f"to {1e3 * FIRST_STEP * STEP_RATIO ** TRACK_CYCLES:.2f} mV a cycle; dac1 delays carry the "
-                           "bit's rise and fall delays less bit_delay")
+    if isinstance(track, Pulses):
+        values.comments.append("bit and dac1 delays from out2 driven across the comparator's trips; dac1 delays carry "
+                               "the bit's rise and fall delays less bit_delay")
+    else:
+        values.comments.append("comp_offset and comp_hysteresis from out2 tracking the threshold in steps shrinking "
+                               f"to {1e3 * track.finest:.2f} mV a cycle; dac1 delays carry the "
+                               "bit's rise and fall delays less bit_delay")
     return values
 
 
@@ -883,7 +1047,9 @@ def characterize_points(header_text, netlist_path, folder, requests):
     """{label: parameters} of several points from one ngspice process.
 
     A request is (label, point, codes, dynamic, steps) as for characterize;
-    steps may also name an earlier request of the same call."""
+    steps may also name an earlier request of the same call. dynamic is False,
+    True for the full set, or Pulses(centre) for a lean set: AC at 10 points a
+    decade and a short transient that leaves out the comparator's trips."""
     netlist_path = str(pathlib.Path(netlist_path).resolve())
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -896,7 +1062,9 @@ def characterize_points(header_text, netlist_path, folder, requests):
     for label, point, codes, dynamic, steps in requests:
         if not re.fullmatch(r"\w+", str(label)) or label in [plan[0] for plan in plans]:
             raise MeasurementError(f"request label '{label}' must be one word and new")
-        states, reference = static_states(codes)
+        if dynamic and not (dynamic is True or isinstance(dynamic, Pulses)):
+            raise MeasurementError(f"request {label}: dynamic must be False, True or Pulses")
+        states, reference = static_states(codes, circuit.bits)
         plans.append((label, tuple(float(value) for value in point), codes, dynamic, steps, states, reference))
     if not plans:
         raise MeasurementError("no point to characterize")
@@ -913,8 +1081,9 @@ def characterize_points(header_text, netlist_path, folder, requests):
                 control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
             control += static_control(circuit, f"{label}_static.txt", states, vdd)
             if wanted:
-                control += dynamic_control(circuit, label, vdd, reference)
-                control += transient_control(label, vdd, reference, maximum_step, shifts.get(label, 0.0))
+                track = FULL_TRACK if wanted is True else wanted
+                control += dynamic_control(circuit, label, vdd, reference, lean=wanted is not True)
+                control += transient_control(label, vdd, reference, maximum_step, shifts.get(label, 0.0), track)
         return fixture_deck(f"loop fixture at {len(plans)} points", header, netlist_path, additions, control)
 
     # A run is repeated once where a transient stopped with a timestep too small
@@ -942,7 +1111,7 @@ def characterize_points(header_text, netlist_path, folder, requests):
             if attempt == 2:
                 raise
             for plan in plans:
-                if plan[3]:
+                if plan[3] is True:
                     shifts[plan[0]] = -TRACK_SHIFT * stuck_decision(folder, plan[0])
             (folder / "blocks.log").rename(folder / "first_blocks.log")
             notes.append("the comparator's trip lay beyond the track's reach, so the track was run again from "
@@ -960,12 +1129,12 @@ def point_values(circuit, folder, plans, notes):
                 raise MeasurementError(f"request {label} takes its chain steps from {steps}, which comes later or not at all")
             steps = results[steps]
         records = read_static(circuit, folder / f"{label}_static.txt", states, point[1])
-        values = static_values(records, reference, point, codes, steps)
+        values = static_values(records, reference, point, codes, steps, circuit.bits)
         if wanted:
             values.comments += notes
             levels = (values["dac1_high"], values["dac1_low"])
-            for part in (dynamic_values(circuit, folder, label, point[1]),
-                         transient_values(folder, label, point[1], levels)):
+            for part in (dynamic_values(circuit, folder, label, point[1], lean=wanted is not True),
+                         transient_values(folder, label, point[1], levels, FULL_TRACK if wanted is True else wanted)):
                 values.update(part)
                 values.comments += part.comments
                 values.checks.update(part.checks)
@@ -973,7 +1142,8 @@ def point_values(circuit, folder, plans, notes):
     return results
 
 
-def checked(values, names=NAMES):
+def checked(values, names=None):
+    names = parameter_names(word_bits(values)) if names is None else names
     if missing := [name for name in names if name not in values]:
         raise MeasurementError(f"no value for {', '.join(missing)}")
     if bad := [name for name in names if not math.isfinite(values[name])]:
@@ -988,14 +1158,20 @@ def write_parameters(values, path, comment_lines):
     lines = ["# " + "-" * 78, f"# {path.name}    Model parameters from block simulations", "# " + "-" * 78,
              "# Generated by model/blocks.py."]
     lines += [f"# {line}" for line in comments]
-    lines += [f"{name:<18} {values[name]:.10g}" for name in NAMES]
+    sources = getattr(values, "sources", {})
+    for name in parameter_names(word_bits(values)):
+        line = f"{name:<18} {values[name]:.10g}"
+        lines.append(f"{line:<38} # {sources[name]}" if name in sources else line)
     path.write_text("\n".join(lines) + "\n")
 
 
 def print_parameters(values, label):
-    checked(values, STATIC_NAMES)
+    bits = word_bits(values)
+    checked(values, static_names(bits))
     if not re.fullmatch(r"[\w.-]+", str(label)):
         raise MeasurementError(f"label '{label}' must be one word")
-    for name in NAMES:
+    sources = getattr(values, "sources", {})
+    for name in parameter_names(bits):
         if name in values:
-            print(f"parameter {label} {name} {checked(values, [name])[name]:.6g}")
+            where = f" {sources[name]}" if name in sources else ""
+            print(f"parameter {label} {name} {checked(values, [name])[name]:.6g}{where}")

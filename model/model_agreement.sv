@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1fs
 
-module model_agreement;
+module model_agreement #(
+    parameter int BITS = 6
+);
 
     // ------------------------------------------------------------------------------
     // Timing of the whole-modulator bench
@@ -33,11 +35,13 @@ module model_agreement;
     logic bitstream;
     real  out1, out2;
 
-    railmeter_model model (
+    localparam logic [BITS-1:0] MID_CODE = 1 << (BITS - 1);
+
+    railmeter_model #(.BITS(BITS)) model (
         .clk         (clk),
         .rail        (rail),
-        .trim_gain   (6'b100000),
-        .trim_offset (6'b100000),
+        .trim_gain   (MID_CODE),
+        .trim_offset (MID_CODE),
         .bitstream   (bitstream),
         .out1        (out1),
         .out2        (out2)

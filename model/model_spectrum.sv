@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1fs
 
-module model_spectrum;
+module model_spectrum #(
+    parameter int BITS = 6
+);
 
     localparam real PERIOD = 125.0;         // ns
     localparam real STEP   = PERIOD / 64;
@@ -19,11 +21,13 @@ module model_spectrum;
     real  rail = MIDDLE;
     logic bitstream;
 
-    railmeter_model model (
+    localparam logic [BITS-1:0] MID_CODE = 1 << (BITS - 1);
+
+    railmeter_model #(.BITS(BITS)) model (
         .clk         (clk),
         .rail        (rail),
-        .trim_gain   (6'b100000),
-        .trim_offset (6'b100000),
+        .trim_gain   (MID_CODE),
+        .trim_offset (MID_CODE),
         .bitstream   (bitstream),
         .out1        (),
         .out2        ()

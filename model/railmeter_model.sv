@@ -4,14 +4,16 @@
 
 `timescale 1ns / 1fs
 
-module railmeter_model (
-    input  logic       clk,
-    input  real        rail,
-    input  logic [5:0] trim_gain,
-    input  logic [5:0] trim_offset,
-    output logic       bitstream,
-    output real        out1,
-    output real        out2
+module railmeter_model #(
+    parameter int BITS = 6
+) (
+    input  logic            clk,
+    input  real             rail,
+    input  logic [BITS-1:0] trim_gain,
+    input  logic [BITS-1:0] trim_offset,
+    output logic            bitstream,
+    output real             out1,
+    output real             out2
 );
 
     // ------------------------------------------------------------------------------
@@ -37,12 +39,10 @@ module railmeter_model (
     // Parameters
     // ------------------------------------------------------------------------------
 
-    localparam int  COUNT     = 50;
+    localparam int  OTHERS    = 32;
+    localparam int  COUNT     = 6 + OTHERS + 2 * BITS;
 
-    string names [0:COUNT-1] = '{
-        "temp", "vdd", "vref", "vcm",
-        "rin_zero", "rin_bit0", "rin_bit1", "rin_bit2", "rin_bit3", "rin_bit4", "rin_bit5",
-        "roff_zero", "roff_bit0", "roff_bit1", "roff_bit2", "roff_bit3", "roff_bit4", "roff_bit5",
+    string others [0:OTHERS-1] = '{
         "rdac1", "dac1_high", "dac1_low", "dac2_high", "dac2_low",
         "dac1_rise_delay", "dac1_fall_delay", "dac_edge_time", "leak1",
         "c1", "rz", "rbal", "ota1_gain", "ota1_gbw", "ota1_offset", "out1_min", "out1_max",
@@ -51,11 +51,12 @@ module railmeter_model (
         "comp_offset", "comp_hysteresis", "bit_delay", "noise_density"
     };
 
-    real values [0:COUNT-1];
-    bit  found  [0:COUNT-1];
+    string names  [0:COUNT-1];
+    real   values [0:COUNT-1];
+    bit    found  [0:COUNT-1];
 
     real temp, vdd, vref, vcm;
-    real rin_zero, roff_zero, rin_bit [0:5], roff_bit [0:5];
+    real rin_zero, roff_zero, rin_bit [0:BITS-1], roff_bit [0:BITS-1];
     real rdac1, dac1_high, dac1_low, dac2_high, dac2_low;
     real dac1_rise_delay, dac1_fall_delay, dac_edge_time, leak1;
     real c1, rz, rbal, ota1_gain, ota1_gbw, ota1_offset, out1_min, out1_max;
@@ -102,6 +103,21 @@ module railmeter_model (
     // Parameter file
     // ------------------------------------------------------------------------------
 
+    // the file's names in order, with one chain step for each trim bit
+    task automatic name_parameters();
+        int n;
+        names[0] = "temp";
+        names[1] = "vdd";
+        names[2] = "vref";
+        names[3] = "vcm";
+        names[4] = "rin_zero";
+        n = 5;
+        for (int i = 0; i < BITS; i++) names[n++] = $sformatf("rin_bit%0d", i);
+        names[n++] = "roff_zero";
+        for (int i = 0; i < BITS; i++) names[n++] = $sformatf("roff_bit%0d", i);
+        for (int i = 0; i < OTHERS; i++) names[n++] = others[i];
+    endtask
+
     function automatic int parameter_index(input string name);
         for (int i = 0; i < COUNT; i++)
             if (names[i] == name) return i;
@@ -119,6 +135,7 @@ module railmeter_model (
 
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "%s: cannot open the parameter file", path);
+        name_parameters();
         for (int i = 0; i < COUNT; i++) found[i] = 0;
 
         line_number = 0;
@@ -152,7 +169,7 @@ module railmeter_model (
         vcm             = parameter_value("vcm");
         rin_zero        = parameter_value("rin_zero");
         roff_zero       = parameter_value("roff_zero");
-        for (int i = 0; i < 6; i++) begin
+        for (int i = 0; i < BITS; i++) begin
             rin_bit[i]  = parameter_value($sformatf("rin_bit%0d", i));
             roff_bit[i] = parameter_value($sformatf("roff_bit%0d", i));
         end
@@ -228,7 +245,7 @@ module railmeter_model (
         if ($isunknown(trim_gain) || $isunknown(trim_offset)) $fatal(1, "a trim pin is undriven");
         rin  = rin_zero;
         roff = roff_zero;
-        for (int i = 0; i < 6; i++) begin
+        for (int i = 0; i < BITS; i++) begin
             if (trim_gain[i])   rin  += rin_bit[i];
             if (trim_offset[i]) roff += roff_bit[i];
         end

@@ -49,15 +49,29 @@ def characterize(environment, label, point, codes=None, dynamic=True, steps=None
     return blocks().characterize(header, netlist, folder / f"blocks_{label}", point, codes=codes, dynamic=dynamic, steps=steps)
 
 
-def merged(dynamic, static):
-    """The point's static parameters over the corner's dynamic ones."""
-    values = blocks().Parameters(dynamic)
-    for name in blocks().STATIC_NAMES:
+def merged(dynamic, static, carried=None, labels=("dynamic", "static", "carried")):
+    """The point's static parameters over its dynamic ones, over values carried from another point.
+
+    Each value's source is the label of the set it came from."""
+    values = blocks().Parameters()
+    for source, label in ((carried, labels[2]), (dynamic, labels[0])):
+        for name, value in (source or {}).items():
+            values[name] = value
+            values.sources[name] = label
+    names = blocks().static_names(blocks().word_bits(static))
+    for name in names:
         if name not in static:
             raise MeasurementError(f"the static run gave no {name}")
         values[name] = static[name]
-    values.comments = [*getattr(static, "comments", []), *(line for line in getattr(dynamic, "comments", [])
-                                                          if line not in getattr(static, "comments", []))]
+        values.sources[name] = labels[1]
+    comments = []
+    for source, label in ((static, labels[1]), (dynamic, labels[0]), (carried, labels[2])):
+        for line in getattr(source, "comments", []):
+            line = line if source is not carried or carried is dynamic else f"{label}: {line}"
+            if line not in comments:
+                comments.append(line)
+    values.comments = comments
+    values.checks = {**getattr(carried, "checks", {}), **getattr(dynamic, "checks", {}), **getattr(static, "checks", {})}
     return values
 
 
@@ -74,6 +88,74 @@ def point_label(point):
 
 
 # ------------------------------------------------------------------------------
+# Designed trim chains
+# ------------------------------------------------------------------------------
+
+def trim_design(bits):
+    """Designed chains of trim words of `bits` bits, for the trim law.
+
+    The seven-bit chains are those of measure.trim_design. A six-bit netlist keeps
+    its own chains (192 Ohm gain LSB, 123 Ohm offset LSB, mid code 32), the figures
+    of measure.trim_drift."""
+    from measure import trim_design as seven
+    from measure import trim_drift as six
+    if bits == seven.BITS:
+        values = {"rin_zero": seven.RIN_ZERO, "roff_zero": seven.ROFF_ZERO, "rdac1": seven.RDAC1, "vcm": seven.VCM,
+                  "density_offset": seven.DENSITY_OFFSET, "low_rail": seven.LOW_RAIL, "high_rail": seven.HIGH_RAIL,
+                  "centre_rail": seven.CENTRE_RAIL, "gain_bits": seven.GAIN_BIT, "offset_bits": seven.OFFSET_BIT}
+    elif bits == 6:
+        middle = 2 ** (bits - 1)
+        values = {"rin_zero": six.RIN_MID - middle * six.GAIN_LSB, "roff_zero": six.ROFF_MID - middle * six.OFFSET_LSB,
+                  "rdac1": six.RDAC1, "vcm": six.PIVOT, "density_offset": DENSITY_OFFSET, "low_rail": six.LOW_RAIL,
+                  "high_rail": six.HIGH_RAIL, "centre_rail": (six.LOW_RAIL + six.HIGH_RAIL) / 2,
+                  "gain_bits": tuple(six.GAIN_LSB * 2 ** bit for bit in range(bits)),
+                  "offset_bits": tuple(six.OFFSET_LSB * 2 ** bit for bit in range(bits))}
+    else:
+        raise MeasurementError(f"no designed trim chains for {bits}-bit trim words")
+    if len(values["gain_bits"]) != bits or len(values["offset_bits"]) != bits:
+        raise MeasurementError(f"the designed chains do not have {bits} bits")
+    return values
+
+
+def write_design(path, bits):
+    design = trim_design(bits)
+    lines = ["# " + "-" * 78, f"# {pathlib.Path(path).name}    Designed trim chains for the trim law", "# " + "-" * 78,
+             f"bits{'':<15}{bits}"]
+    for name, value in design.items():
+        if name.endswith("_bits"):
+            lines += [f"{name[:-1] + str(n):<19}{size!r}" for n, size in enumerate(value)]
+        else:
+            lines.append(f"{name:<19}{value!r}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(path)
+
+
+def design_codes(design, low_density, high_density):
+    """The trim law of measure.trim_design on the chains of `design`."""
+    if not (numpy.isfinite(low_density) and numpy.isfinite(high_density)):
+        raise MeasurementError("a trim density is not a number")
+    codes = 2 ** len(design["gain_bits"])
+    middle = codes // 2
+
+    def chain(zero, bits, code):
+        return zero + sum(size for bit, size in enumerate(bits) if code >> bit & 1)
+
+    slope = (high_density - low_density) / (design["high_rail"] - design["low_rail"])
+    if not slope > 0:
+        raise MeasurementError(f"the density falls with the rail ({slope:.4g} per volt)")
+    rin = [chain(design["rin_zero"], design["gain_bits"], code) for code in range(codes)]
+    slopes = numpy.array([slope * rin[middle] / rin[code] for code in range(codes)])
+    gain_code = int(numpy.argmin(abs(slopes - 1)))
+
+    at_pivot = low_density - slope * (design["low_rail"] - design["vcm"])
+    wanted = (design["centre_rail"] - design["density_offset"]) - at_pivot \
+        - (design["centre_rail"] - design["vcm"]) * slopes[gain_code]
+    roff = [chain(design["roff_zero"], design["offset_bits"], code) for code in range(codes)]
+    moves = numpy.array([design["rdac1"] / 2 * (1 / roff[middle] - 1 / roff[code]) for code in range(codes)])
+    return gain_code, int(numpy.argmin(abs(moves - wanted)))
+
+
+# ------------------------------------------------------------------------------
 # Test programs
 # ------------------------------------------------------------------------------
 
@@ -81,13 +163,13 @@ def decimator_source():
     return ROOT / "rtl" / "sinc3_decimator.sv"
 
 
-def compile_program(folder, program, extra=()):
+def compile_program(folder, program, extra=(), bits=6):
     sources = SOURCES + [MODEL / f"{program}.sv"] + list(extra)
     if missing := [str(path) for path in sources if not path.is_file()]:
         raise MeasurementError(f"missing source {', '.join(missing)}")
     binary = folder / f"{program}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in sources],
-                          capture_output=True, text=True)
+    done = subprocess.run(["iverilog", "-g2012", f"-P{program}.BITS={bits}", "-o", str(binary)]
+                          + [str(path) for path in sources], capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasurementError(f"iverilog failed on {program}: {(done.stdout + done.stderr).strip()[-2000:]}")
     return binary
@@ -168,6 +250,87 @@ def trim_errors(rows, labels):
     return figures
 
 
+def worst_reading(rows):
+    """(point, level) of the reading of largest error."""
+    if not rows:
+        raise MeasurementError("no readings")
+    errors = [abs(float(density) - (float(level) - DENSITY_OFFSET)) for _, level, density in rows]
+    label, level, _ = rows[int(numpy.argmax(errors))]
+    return label, float(level)
+
+
+# Each term moves one group from the trim point's value to the worst point's,
+# with the model's noise off; noise is the worst point's noise against none, and
+# quantization is what the trim leaves at the trim point itself.
+BUDGET_GROUPS = {
+    "ota1_offset":    ["ota1_offset", "ota1_gain"],
+    "resistor_ratio": ["rdac1"],
+    "trim_switch":    [],
+    "dac":            ["dac1_high", "dac1_low", "dac2_high", "dac2_low", "dac1_rise_delay", "dac1_fall_delay",
+                       "dac_edge_time", "bit_delay"],
+    "comparator":     ["comp_offset", "comp_hysteresis"],
+    "leakage":        ["leak1"],
+    "vcm":            ["vref", "vcm"],
+    "loop_filter":    ["c1", "rz", "rbal", "ota1_gbw", "out1_min", "out1_max", "r2", "r2g", "cff", "c2", "cd", "rd",
+                       "ota2_gain", "ota2_gbw", "ota2_offset", "out2_min", "out2_max"],
+    "noise":          ["noise_density"],
+}
+BUDGET_TERMS = {
+    "quantization":   "nothing",
+    "ota1_offset":    "OTA1's offset and gain",
+    "resistor_ratio": "Rdac1, and Rin and Roff less their switches' ON resistance,",
+    "trim_switch":    "the ON resistance of the switches that bypass chain segments",
+    "dac":            "the DAC levels, delays and edges and the bit delay",
+    "comparator":     "the comparator's offset and hysteresis",
+    "leakage":        "leak1",
+    "vcm":            "vref and vcm",
+    "loop_filter":    "the loop filter's capacitors, resistors and OTA dynamics",
+    "noise":          "the noise density",
+}
+
+
+def budget_sets(trim, worst, codes):
+    """{term: parameters} of the error budget, each the trim point's set with one group moved."""
+    quiet = blocks().Parameters(trim)
+    quiet["noise_density"] = 0.0
+    sets = {"quantization": quiet}
+    for term, names in BUDGET_GROUPS.items():
+        values = blocks().Parameters(quiet)
+        for name in names:
+            values[name] = worst[name]
+        for chain, code in zip(("rin", "roff"), codes):
+            total, moved = blocks().network(trim, chain, code), blocks().network(worst, chain, code)
+            switches = [getattr(values_, "checks", {}).get(f"{chain}_switches") for values_ in (trim, worst)]
+            if None in switches:
+                raise MeasurementError(f"no switch resistance of the {chain} chain at the held codes")
+            if term == "resistor_ratio":
+                values[f"{chain}_zero"] += (moved - switches[1]) - (total - switches[0])
+            elif term == "trim_switch":
+                values[f"{chain}_zero"] += switches[1] - switches[0]
+        sets[term] = values
+    return sets
+
+
+def budget_terms(rows, error):
+    """Budget figures (mV) from the readings of each set, and what their sum leaves of the error."""
+    readings = {}
+    for term, level, density in rows:
+        if term in readings:
+            raise MeasurementError(f"budget set {term} read twice")
+        try:
+            readings[term] = 1000 * (float(density) - (float(level) - DENSITY_OFFSET))
+        except ValueError:
+            raise MeasurementError(f"unreadable budget reading of {term}: {level} {density}") from None
+    if missing := [term for term in BUDGET_TERMS if term not in readings]:
+        raise MeasurementError(f"no budget reading of {', '.join(missing)}")
+    quiet = readings["quantization"]
+    figures = {"budget_quantization_mv": quiet}
+    figures.update({f"budget_{term}_mv": readings[term] - quiet for term in BUDGET_GROUPS})
+    figures["budget_sum_mv"] = sum(figures.values())
+    figures["budget_rest_mv"] = error - figures["budget_sum_mv"]
+    return figures
+
+
 def density_difference(model, transistors):
     """Model minus transistors at each level, and the difference of largest magnitude."""
     if sorted(model) != sorted(transistors) or not model:
@@ -183,39 +346,45 @@ def density_difference(model, transistors):
 def trim(environment, seed):
     header, netlist, folder = environment
     corner = corner_point(header)
-    mid = (blocks().MID_CODE, blocks().MID_CODE)
+    bits = blocks().trim_width_of(netlist)
+    design = write_design(folder / "design.params", bits)
 
-    # The trim point's chains and, in the same process, the corner's dynamic
-    # set. Away from the trim point the corner's own static run holds mid codes,
-    # because the trim point's values replace it in the merge.
-    if corner == TRIM_POINT:
-        requests = [("trim", TRIM_POINT, None, True, None)]
-    else:
-        requests = [("trim", TRIM_POINT, None, False, None), ("corner", corner, mid, True, "trim")]
-    found = blocks().characterize_points(header, netlist, folder / "blocks_trim", requests)
-    static = found["trim"]
-    dynamic = found.get("corner", static)
-    trim_values = merged(dynamic, static)
+    # the trim point: chains at mid code, the full dynamic set
+    trim_label = point_label(TRIM_POINT)
+    found = blocks().characterize_points(header, netlist, folder / "blocks_trim", [("trim", TRIM_POINT, None, True, None)])
+    trim_values = merged(found["trim"], found["trim"], labels=(trim_label, trim_label, trim_label))
     path = parameter_file(folder, "trim", trim_values, ["trim point, mid codes"])
 
-    binary = compile_program(folder, "model_trim", [decimator_source()])
-    text = simulate(folder, binary, "model_trim_trim.log", phase="trim", parameters=path.name, seed=seed)
+    binary = compile_program(folder, "model_trim", [decimator_source()], bits)
+    text = simulate(folder, binary, "model_trim_trim.log", phase="trim", parameters=path.name, design=design.name,
+                    seed=seed)
     figures = read_figures(text)
     codes = [figures.get(name) for name in ("gain_code", "offset_code")]
-    if None in codes or any(code != int(code) or not 0 <= code <= 63 for code in codes):
-        raise MeasurementError(f"the trim gave no codes within 0 to 63: {codes}")
+    if None in codes or any(code != int(code) or not 0 <= code < 2 ** bits for code in codes):
+        raise MeasurementError(f"the trim gave no codes within 0 to {2 ** bits - 1}: {codes}")
     codes = tuple(int(code) for code in codes)
     echo(figures)
 
-    # the held codes at the corner's own point and the four ends, one process
+    # The held codes at the corner's own point and the four ends, in one process.
+    # Away from the trim point each point has its own lean dynamic set, whose
+    # short transient drives out2 across the trim point's trips, so the
+    # comparator's offset and hysteresis are carried from the trim point.
+    trips = trim_values["vref"] + trim_values["comp_offset"]
     points = [corner] + [point for point in SWEEP_ENDS if point != corner]
-    requests = [(point_label(point), point, codes, False, static) for point in points]
+    requests = [(point_label(point), point, codes, point != TRIM_POINT and blocks().Pulses(trips), found["trim"])
+                for point in dict.fromkeys([TRIM_POINT] + points)]
     held = blocks().characterize_points(header, netlist, folder / "blocks_held", requests)
-    lines = []
-    for point in points:
+    lines, sets = [], {}
+    for point in dict.fromkeys([TRIM_POINT] + points):
         label = point_label(point)
-        path = parameter_file(folder, label, merged(dynamic, held[label]), [f"codes {codes[0]} and {codes[1]} held"])
-        lines.append(f"{label} {path.name}")
+        dynamic = found["trim"] if point == TRIM_POINT else held[label]
+        values = merged(dynamic, held[label], found["trim"],
+                        labels=(point_label(point) if point != TRIM_POINT else trim_label, label, trim_label))
+        sets[label] = values
+        path = parameter_file(folder, label, values, [f"codes {codes[0]} and {codes[1]} held",
+                                                      "each value's point follows it"])
+        if point in points:
+            lines.append(f"{label} {path.name}")
     (folder / "points.txt").write_text("\n".join(lines) + "\n")
 
     text = simulate(folder, binary, "model_trim_sweep.log", phase="sweep", points="points.txt",
@@ -223,7 +392,22 @@ def trim(environment, seed):
     rows = records(text, "reading", 3)
     for row in rows:
         print("reading", *row)
-    echo(trim_errors(rows, [point_label(point) for point in points]))
+    errors = trim_errors(rows, [point_label(point) for point in points])
+    echo(errors)
+
+    # error budget at the worst reading
+    label, level = worst_reading(rows)
+    print(f"budget taken at {label} {level:.4f}")
+    lines = []
+    for term, values in budget_sets(sets[trim_label], sets[label], codes).items():
+        path = folder / f"budget_{term}.params"
+        blocks().write_parameters(values, path, [f"budget term {term}: the trim point's values with "
+                                                 f"{BUDGET_TERMS[term]} from {label}"])
+        lines.append(f"{term} {path.name}")
+    (folder / "budget.txt").write_text("\n".join(lines) + "\n")
+    text = simulate(folder, binary, "model_trim_budget.log", phase="budget", points="budget.txt", level=level,
+                    gain_code=codes[0], offset_code=codes[1], seed=seed)
+    echo(budget_terms(records(text, "budget", 3), errors["error_mv"]))
 
 
 def tones(environment, seed, settings):
@@ -231,7 +415,7 @@ def tones(environment, seed, settings):
     corner = corner_point(environment[0])
     values = characterize(environment, "corner", corner)
     path = parameter_file(folder, "corner", values, ["corner point, mid codes"])
-    binary = compile_program(folder, "model_spectrum")
+    binary = compile_program(folder, "model_spectrum", bits=blocks().word_bits(values))
     record = folder / "record"
     record.mkdir(exist_ok=True)
     simulate(folder, binary, "model_spectrum.log", parameters=path.name, bits="record/bits.txt",
@@ -270,7 +454,7 @@ def agreement(environment, seed):
     path = parameter_file(folder, "corner", values, ["corner point, mid codes"])
 
     # model side
-    binary = compile_program(folder, "model_agreement")
+    binary = compile_program(folder, "model_agreement", bits=blocks().word_bits(values))
     model = {}
     for level in AGREEMENT_LEVELS:
         name = f"{level:.2f}".replace(".", "v")

@@ -54,7 +54,7 @@ def ideal_state(rail, gain, offset, bit, scale=1.0, leak=LEAK):
 
 
 def ideal_states(codes=None, scale=1.0, leak=LEAK):
-    planned, reference = blocks.static_states(codes)
+    planned, reference = blocks.static_states(codes, 6)
     return {state: ideal_state(*state, scale=scale, leak=leak) for state in planned}, reference
 
 
@@ -68,7 +68,7 @@ def fixture_density(state0, state1):
 
 def test_network_of_known_values():
     states, reference = ideal_states()
-    values = blocks.static_values(states, reference, (27, 1.2), None, None)
+    values = blocks.static_values(states, reference, (27, 1.2), None, None, 6)
     assert values["rin_zero"] == pytest.approx(RIN_FIXED + sum(GAIN_BASE), rel=1e-9)
     assert values["roff_zero"] == pytest.approx(ROFF_FIXED + sum(OFFSET_BASE), rel=1e-9)
     for n in range(6):
@@ -85,12 +85,12 @@ def test_network_of_known_values():
 
 def test_leak_keeps_its_sign():
     states, reference = ideal_states(leak=-3e-9)
-    assert blocks.static_values(states, reference, (27, 1.2), None, None)["leak1"] == pytest.approx(-3e-9, rel=1e-6)
+    assert blocks.static_values(states, reference, (27, 1.2), None, None, 6)["leak1"] == pytest.approx(-3e-9, rel=1e-6)
 
 
 def test_model_density_follows_the_rail():
     states, reference = ideal_states()
-    values = blocks.static_values(states, reference, (27, 1.2), None, None)
+    values = blocks.static_values(states, reference, (27, 1.2), None, None, 6)
     for rail in (0.7, 1.25):
         zero, one = states[(rail, 32, 32, 0)], states[(rail, 32, 32, 1)]
         density = blocks.model_density(values, rail, 32, 32, (zero["out1"], one["out1"]))
@@ -100,9 +100,9 @@ def test_model_density_follows_the_rail():
 
 def test_held_codes_scale_the_steps():
     trim_states, reference = ideal_states()
-    trim = blocks.static_values(trim_states, reference, (27, 1.2), None, None)
+    trim = blocks.static_values(trim_states, reference, (27, 1.2), None, None, 6)
     states, reference = ideal_states((30, 35), scale=1.02)
-    values = blocks.static_values(states, reference, (110, 1.08), (30, 35), trim)
+    values = blocks.static_values(states, reference, (110, 1.08), (30, 35), trim, 6)
     for n in range(6):
         assert values[f"rin_bit{n}"] == pytest.approx(1.02 * GAIN_STEPS[n], rel=1e-9)
     held = states[(0.975, 30, 35, 0)]
@@ -114,21 +114,21 @@ def test_held_codes_scale_the_steps():
 def test_held_codes_need_steps():
     states, reference = ideal_states((30, 35))
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), (30, 35), None)
+        blocks.static_values(states, reference, (27, 1.2), (30, 35), None, 6)
 
 
 def test_a_missed_balance_fails():
     states, reference = ideal_states()
     states[(0.975, 0, 0, 1)]["servo"] += 5e-9
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), None, None)
+        blocks.static_values(states, reference, (27, 1.2), None, None, 6)
 
 
 def test_dead_chain_fails():
     states, reference = ideal_states()
     states[(0.975, 63, 63, 0)]["roff_current"] = 0.0
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), None, None)
+        blocks.static_values(states, reference, (27, 1.2), None, None, 6)
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +197,7 @@ def test_garbled_records_fail(tmp_path, text):
 
 
 def test_pairs_keep_the_planned_order():
-    states, _ = blocks.static_states(None)
+    states, _ = blocks.static_states(None, 6)
     assert blocks.state_pairs(states) == [(0.7, 32, 32), (1.25, 32, 32), (0.975, 0, 0), (0.975, 63, 63)]
     assert blocks.state_pairs(states[::-1]) == [(0.975, 63, 63), (0.975, 0, 0), (1.25, 32, 32), (0.7, 32, 32)]
 
@@ -221,7 +221,7 @@ def static_file(path, states, bit_levels):
 
 
 def test_static_records_at_their_sweep_ends(tmp_path):
-    states, _ = blocks.static_states((30, 35))
+    states, _ = blocks.static_states((30, 35), 6)
     circuit = static_file(tmp_path / "static.txt", states, [0.0, 1.08])
     found = blocks.read_static(circuit, tmp_path / "static.txt", states, 1.08)
     assert sorted(found) == sorted(states)
@@ -230,7 +230,7 @@ def test_static_records_at_their_sweep_ends(tmp_path):
 
 @pytest.mark.parametrize("levels", [[1.08, 0.0], [0.0, 0.81], [0.0]])
 def test_static_record_off_its_end_fails(tmp_path, levels):
-    states, _ = blocks.static_states((30, 35))
+    states, _ = blocks.static_states((30, 35), 6)
     circuit = static_file(tmp_path / "static.txt", states[:len(levels)], levels)
     with pytest.raises(MeasurementError):
         blocks.read_static(circuit, tmp_path / "static.txt", states, 1.08)
@@ -300,9 +300,9 @@ def test_ac_file_read_and_garbled(tmp_path):
 # ------------------------------------------------------------------------------
 
 def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_delays=(0.2e-9, 0.3e-9),
-                 dac_edges=(100e-12, 150e-12)):
+                 dac_edges=(100e-12, 150e-12), track=blocks.FULL_TRACK, start=VREF + 1.4e-3):
     """out2 tracking a comparator whose decision flips up at `upward` and down at `downward`, then one bit pulse."""
-    _, decay, bit_rise = blocks.transient_schedule()
+    _, decay, bit_rise = blocks.transient_schedule(track)
     stop = bit_rise + blocks.BIT_PULSE + 15e-9
     step = 20e-12
     time = numpy.arange(0, stop, step)
@@ -310,7 +310,7 @@ def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_del
 
     # out2 moves against the shown decision, which follows each rising edge's decision half a cycle later
     out2 = numpy.empty_like(time)
-    level, decided, shown, edge = VREF + 1.4e-3, False, False, 0
+    level, decided, shown, edge = start, False, False, 0
     pending, decision_changes = [], []
     for k, t in enumerate(time):
         if edge < rising.size and t >= rising[edge]:
@@ -324,7 +324,7 @@ def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_del
         while pending and t >= pending[0][0]:
             shown = pending.pop(0)[1]
         out2[k] = level
-        slope = blocks.FIRST_STEP / PERIOD * math.exp(-t / decay) if t > 1e-9 else 0.0
+        slope = track.first_step / PERIOD * math.exp(-t / decay) if t > 1e-9 else 0.0
         level += (-slope if shown else slope) * step
     clock = piecewise(time, 0.0, [change for t in rising for change in ((t - EDGE / 2, VDD), (t + PERIOD / 2 - EDGE / 2, 0.0))])
     decision = piecewise(time, 0.0, decision_changes)
@@ -376,7 +376,7 @@ def test_comparator_that_never_flips_fails():
 # ------------------------------------------------------------------------------
 
 def full_values():
-    values = blocks.Parameters({name: 1.0 + n for n, name in enumerate(blocks.NAMES)})
+    values = blocks.Parameters({name: 1.0 + n for n, name in enumerate(blocks.parameter_names(6))})
     values.comments.append("from a test")
     return values
 
@@ -385,12 +385,12 @@ def test_file_and_printed_lines(tmp_path, capsys):
     path = tmp_path / "point.params"
     blocks.write_parameters(full_values(), path, ["bench line"])
     lines = [line for line in path.read_text().split("\n") if line and not line.startswith("#")]
-    assert [line.split()[0] for line in lines] == blocks.NAMES
+    assert [line.split()[0] for line in lines] == blocks.parameter_names(6)
     assert all(len(line.split()) == 2 for line in lines)
     assert "# bench line" in path.read_text() and "# from a test" in path.read_text()
     blocks.print_parameters(full_values(), "typical_trim")
     printed = capsys.readouterr().out.strip().split("\n")
-    assert len(printed) == len(blocks.NAMES) and all("=" not in line for line in printed)
+    assert len(printed) == len(blocks.parameter_names(6)) and all("=" not in line for line in printed)
     assert printed[2] == "parameter typical_trim vref 3"
 
 

@@ -98,10 +98,13 @@ def test_point_labels():
 
 def test_static_values_come_from_the_point():
     from model import blocks
-    dynamic = {name: 1.0 for name in blocks.NAMES}
-    static = {name: 2.0 for name in blocks.STATIC_NAMES}
-    values = run.merged(dynamic, static)
-    assert values["rin_zero"] == 2.0 and values["ota1_gbw"] == 1.0
+    dynamic = {name: 1.0 for name in blocks.parameter_names(6) if name != "comp_offset"}
+    static = {name: 2.0 for name in blocks.static_names(6)}
+    carried = {"comp_offset": 3.0, "ota1_gbw": 3.0, "rin_zero": 3.0}
+    values = run.merged(dynamic, static, carried, labels=("0c_1v08", "0c_1v08_static", "27c_1v20"))
+    assert values["rin_zero"] == 2.0 and values["ota1_gbw"] == 1.0 and values["comp_offset"] == 3.0
+    assert values.sources["rin_zero"] == "0c_1v08_static" and values.sources["comp_offset"] == "27c_1v20"
+    assert values.sources["ota1_gbw"] == "0c_1v08"
     del static["leak1"]
     with pytest.raises(MeasurementError):
         run.merged(dynamic, static)

@@ -2,28 +2,30 @@
 * model_blocks_leaves.spice    Two small integrators for the netlist reader
 * ------------------------------------------------------------------------------
 
-.subckt integrator1 vdda vssa rail vref vcm dac1 bias trim
+.subckt integrator1 vdda vssa rail vref vcm dac1 bias
++ trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
 + sum1 sum1_amp out1
 * rail path and gain stages
 XRIN1 rail gain6 vssa rppd w=1u l=23.3u m=1 b=0
-XMG5 gain6 trim gain5 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
-XMG4 gain5 trim gain4 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
-XMG3 gain4 trim gain3 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
-XMG2 gain3 trim gain2 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
-XMG1 gain2 trim gain1 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
-XMG0 gain1 trim sum1 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG5 gain6 trim_gain5 gain5 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG4 gain5 trim_gain4 gain4 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG3 gain4 trim_gain3 gain3 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG2 gain3 trim_gain2 gain2 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG1 gain2 trim_gain1 gain1 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
+XMG0 gain1 trim_gain0 sum1 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
 * DAC resistor and offset chain
 XRD1 dac1 rdac_1 vssa rppd w=1u l=23.3u m=1 b=0
 XRD2 rdac_1 sum1 vssa rppd w=1u l=23.3u m=1 b=0
 XRO1 sum1 roff_1 vssa rppd w=1u l=23.3u m=1 b=0
 XRO2 roff_1 offset6 vssa rppd w=1u l=23.3u m=1 b=0
 XRO3 roff_1 offset6 vssa rppd w=1u l=23.3u m=1 b=0
-XMO5 offset6 trim offset5 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO4 offset5 trim offset4 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO3 offset4 trim offset3 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO2 offset3 trim offset2 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO1 offset2 trim offset1 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO0 offset1 trim vssa vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO5 offset6 trim_offset5 offset5 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO4 offset5 trim_offset4 offset4 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO3 offset4 trim_offset3 offset3 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO2 offset3 trim_offset2 offset2 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO1 offset2 trim_offset1 offset1 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO0 offset1 trim_offset0 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 * integrating capacitor, its series resistor, Rbal and the gate level
 XC1A sum1 c1_bottom cap_cmim w=47.85u l=47.85u m=1
 XC1B c1_bottom sum1 cap_cmim w=47.85u l=47.85u m=1
