@@ -227,3 +227,23 @@ In the first CI with the model, 4 of model_trim's 90 runs gave no value. In thre
 -----------------------------------------------------
 
 Icarus 13 gets $isunknown of a concatenation wrong (it returned 1 for {16'h0001, 1'b1}), so the reset testbench tests each output on its own. The installed OpenSTA works with scenes, and report_worst_slack takes no -corner, so the flow reads each corner's slack with report_checks -scenes. A call of $dist_normal cost about a third of a model step in vvp, so the model draws its noise from a seeded table.
+
+1.45 Model parameters read at one point a run
+----------------------------------------------
+
+model_trim evaluated its 110 C and 0 C points with the dynamic parameters of the corner's own point. It now reads them at every point that it evaluates. The trim point at 27 C and 1.2 V gets the full set, and every other point gets its own lean set from the same ngspice process as its held-code operating points: both loops' AC runs at 10 points a decade, the in-band noise, the element values and a transient of four cycles in which out2 is driven 10 mV below, above and below the trim point's trips. That transient gives the bit delay and dac1's delays and edge time. The comparator's offset and hysteresis and the output limits are carried from the trim point, and each line of a parameter file names the point that its value comes from. A track of 14 cycles costs about 22 CPU seconds a point. Shorter tracks (6 to 8 cycles, started at the trim point's trips) failed to bracket both trips in 40 to 90 % of the synthetic cases of the block tests, so the comparator's trips away from the trim point are still open. At typical without mismatch the error after trim moved from -2.295 to -2.310 mV, and at fast_cold it is -4.614 mV (signoff sim, model_trim, integrator1 extracted).
+
+1.46 Model noise sized at one frequency
+----------------------------------------
+
+The model's noise density was .noise's input noise at 31.25 kHz (155 nV/rtHz at typical), although OTA1's flicker raises it to about 300 nV/rtHz at 1 kHz. It is now the white density whose power from 610 Hz (the spectrum's lowest bin) to 31.25 kHz equals the integrated input noise, 181 nV/rtHz at typical, still an estimate because ngspice has no periodic noise analysis. The SNDR at typical moved from 74.88 to 73.42 dB (model_spectrum). The check that rppd makes thermal noise counted the vcm divider in the bias leaf, and now counts integrator1's resistors alone (40 % of the output noise power at 31.25 kHz at typical).
+
+1.47 model_trim's CPU time (open)
+----------------------------------
+
+model_trim took 82 CPU seconds at typical before the change above and 150 to 160 after it, against an aim of 50. Every ngspice analysis solves its own operating point with gmin stepping (about 1.1 s each), and a lean point has six of them besides its four-cycle transient (about 8 s). Neither `option noopiter` nor itl1 = 1000 avoided the gmin stepping. With reltol = 1e-3 the 14-cycle track took 15.5 in place of 23.4 s, but the bit delay moved by 8 ps and the hysteresis by 0.26 mV, so it was not taken. The Icarus sweep costs about 21 s (2.5 million model steps at about 9 us each, vvp taking about 50 ns for each real operation).
+
+1.48 Tool trap in Icarus
+-------------------------
+
+`design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.

@@ -267,6 +267,54 @@ def test_noise_share_and_garbled_noise(tmp_path):
         blocks.read_noise(path)
 
 
+# The vcm divider's resistors in the bias leaf must not count.
+def test_thermal_share_only_from_integrator1():
+    noise = {"inoise_spectrum": 1.5e-7, "onoise_spectrum": 4.0e-7,
+             "onoise_n.xbias.xr2.nr1_body thermal noise": 3.0e-7,
+             "onoise_n.xintegrator1.x9.nr1_body thermal noise": 1.0e-7}
+    assert blocks.thermal_share(noise) == pytest.approx(0.0625)
+    del noise["onoise_n.xintegrator1.x9.nr1_body thermal noise"]
+    assert blocks.thermal_share(noise) == 0
+
+
+def test_band_noise_density(tmp_path):
+    path = tmp_path / "band.txt"
+    path.write_text("inoise_total = 3.0e-05\nonoise_total = 1.4e-04\n")
+    assert blocks.read_band(path) == pytest.approx(3.0e-5 / math.sqrt(31250 - 5 * 8e6 / 65536))
+    assert blocks.read_band(path) == pytest.approx(171.4e-9, rel=1e-3)
+    for text in ("onoise_total = 1.4e-04\n", "inoise_total = 3.0e-05\nonoise_total = x\n", ""):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            blocks.read_band(path)
+
+
+# ------------------------------------------------------------------------------
+# Trim width
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bits", [6, 7])
+def test_trim_width_from_the_pins(bits):
+    ports = ["vdda", "rail"] + [f"trim_gain{n}" for n in range(bits)][::-1] + [f"trim_offset{n}" for n in range(bits)]
+    assert blocks.trim_width(ports) == bits
+    assert blocks.static_states(None, bits)[1] == (2 ** (bits - 1), 2 ** (bits - 1))
+    assert len(blocks.parameter_names(bits)) == 38 + 2 * bits
+
+
+@pytest.mark.parametrize("ports", [["trim_gain0", "trim_gain1", "trim_offset0"],
+                                   ["trim_gain0", "trim_gain2", "trim_offset0", "trim_offset2"], ["vdda", "rail"]])
+def test_bad_trim_pins_fail(ports):
+    with pytest.raises(MeasurementError):
+        blocks.trim_width(ports)
+
+
+def test_width_of_a_value_set():
+    values = {f"{chain}_bit{n}": 1.0 for chain in ("rin", "roff") for n in range(7)}
+    assert blocks.word_bits(values) == 7
+    del values["roff_bit6"]
+    with pytest.raises(MeasurementError):
+        blocks.word_bits(values)
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
@@ -362,6 +410,38 @@ def test_dac_delays_carry_the_bit_skew():
     assert values["dac1_fall_delay"] == pytest.approx(0.2e-9 + 0.4e-9 - 0.5e-9, abs=10e-12)
     assert values["dac1_rise_delay"] == pytest.approx(0.3e-9 + 0.6e-9 - 0.5e-9, abs=10e-12)
     assert values["dac_edge_time"] == pytest.approx(125e-12, abs=5e-12)
+
+
+# out2 driven 10 mV below, above and below the trips: delays only, no trips
+def pulse_run(centre, **delays):
+    pulses = blocks.Pulses(centre)
+    run = tracking_run(centre + 50e-3, centre + 50e-3, track=blocks.Track(1e-3, pulses.ratio, pulses.cycles),
+                       start=centre, **delays)
+    time = run[0]
+    _, _, bit_rise = blocks.transient_schedule(pulses)
+    rising = blocks.CLOCK_DELAY + PERIOD * numpy.arange(4)
+    decided = [False, True, False, False]
+    changes = [(edge + PERIOD / 2 + (0.4e-9 if now else 0.6e-9) - EDGE / 2, VDD * now)
+               for edge, now, before in zip(rising, decided, [False] + decided[:-1]) if now != before]
+    out2 = numpy.full_like(time, centre - 10e-3)
+    out2[(time > rising[0] + 5e-9) & (time < rising[2])] = centre + 10e-3
+    return [run[0], run[1], out2, piecewise(time, 0.0, changes), *run[4:]], pulses
+
+
+def test_pulses_give_the_delays_without_trips():
+    run, pulses = pulse_run(VREF + 1e-3)
+    values = blocks.comparator_and_dac(*run, VDD, DAC_LEVELS, pulses)
+    assert "comp_offset" not in values and "comp_hysteresis" not in values
+    assert values["bit_delay"] == pytest.approx(0.5e-9, abs=10e-12)
+    assert values["dac1_fall_delay"] == pytest.approx(0.2e-9 + 0.4e-9 - 0.5e-9, abs=10e-12)
+    assert values["dac1_rise_delay"] == pytest.approx(0.3e-9 + 0.6e-9 - 0.5e-9, abs=10e-12)
+
+
+def test_pulses_that_miss_the_trips_fail():
+    run, pulses = pulse_run(VREF + 1e-3)
+    run[3] = VDD * (run[0] > 100e-9)
+    with pytest.raises(MeasurementError):
+        blocks.comparator_and_dac(*run, VDD, DAC_LEVELS, pulses)
 
 
 def test_comparator_that_never_flips_fails():

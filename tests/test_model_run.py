@@ -116,3 +116,77 @@ def test_transistor_swing_from_the_log():
     assert run.transistor_swing(log) == {"out1_min": 0.446, "out1_max": 0.555, "out2_min": 0.46, "out2_max": 0.743}
     with pytest.raises(MeasurementError):
         run.transistor_swing(log.replace("out2_max", "out2_top"))
+
+
+# Error budget
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_reading_names_point_and_level(order):
+    rows = readings({"27c_1v20": [0.3] * 15, "110c_1v32": [0.1] * 14 + [-2.5]})
+    assert run.worst_reading(rows[::order]) == ("110c_1v32", pytest.approx(1.3))
+    rows = readings({"27c_1v20": [0.3] * 15, "110c_1v32": [2.5] + [0.1] * 14})
+    assert run.worst_reading(rows[::order]) == ("110c_1v32", pytest.approx(0.6))
+
+
+def budget_rows(errors_mv, level=1.3):
+    return [(term, f"{level:.4f}", f"{level - 0.45 + error / 1000:.7f}") for term, error in errors_mv.items()]
+
+
+def test_budget_terms_against_the_quiet_trim_point():
+    errors = {term: 0.2 for term in run.BUDGET_TERMS}
+    errors.update(quantization=0.2, ota1_offset=-1.6, resistor_ratio=-0.7, noise=0.25)
+    figures = run.budget_terms(budget_rows(errors), -2.5)
+    assert figures["budget_quantization_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["budget_ota1_offset_mv"] == pytest.approx(-1.8, abs=1e-3)
+    assert figures["budget_resistor_ratio_mv"] == pytest.approx(-0.9, abs=1e-3)
+    assert figures["budget_noise_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["budget_dac_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["budget_sum_mv"] == pytest.approx(0.2 - 1.8 - 0.9 + 0.05, abs=1e-3)
+    assert figures["budget_rest_mv"] == pytest.approx(-2.5 - (0.2 - 1.8 - 0.9 + 0.05), abs=1e-3)
+
+
+def test_budget_needs_every_term():
+    errors = {term: 0.1 for term in run.BUDGET_TERMS}
+    with pytest.raises(MeasurementError):
+        run.budget_terms(budget_rows({term: 0.1 for term in errors if term != "leakage"}), 0.5)
+    with pytest.raises(MeasurementError):
+        run.budget_terms(budget_rows(errors) + budget_rows({"dac": 0.3}), 0.5)
+    with pytest.raises(MeasurementError):
+        run.budget_terms([*budget_rows(errors)[:-1], ("noise", "1.3000", "0.8x")], 0.5)
+
+
+def budget_point(scale, switches):
+    from model import blocks
+    values = blocks.Parameters({name: 1.0 for name in blocks.parameter_names(6)})
+    values.update(rin_zero=115e3 * scale, roff_zero=52e3 * scale, rdac1=72.6e3 * scale, noise_density=150e-9)
+    values.update({f"rin_bit{n}": 192.0 * 2 ** n for n in range(6)})
+    values.update({f"roff_bit{n}": 123.0 * 2 ** n for n in range(6)})
+    values.checks.update(rin_switches=switches[0], roff_switches=switches[1])
+    return values
+
+
+def test_budget_sets_move_one_group():
+    from model import blocks
+    trim, worst = budget_point(1.0, (300.0, 200.0)), budget_point(1.01, (330.0, 190.0))
+    worst.update(ota1_offset=2.0, leak1=5.0, noise_density=200e-9)
+    codes = (32, 33)
+    sets = run.budget_sets(trim, worst, codes)
+    assert sorted(sets) == sorted(run.BUDGET_TERMS)
+    assert all(values["noise_density"] == 0 for term, values in sets.items() if term != "noise")
+    assert sets["noise"]["noise_density"] == 200e-9
+    assert sets["ota1_offset"]["ota1_offset"] == 2.0 and sets["ota1_offset"]["leak1"] == 1.0
+    assert sets["leakage"]["leak1"] == 5.0 and sets["leakage"]["ota1_offset"] == 1.0
+
+    # Rin moves by its switches' 30 Ohm in one set and by the rest in the other
+    rin = {term: blocks.network(sets[term], "rin", codes[0]) for term in ("trim_switch", "resistor_ratio")}
+    total = (blocks.network(trim, "rin", 32), blocks.network(worst, "rin", 32))
+    assert rin["trim_switch"] - total[0] == pytest.approx(30.0)
+    assert rin["resistor_ratio"] - total[0] == pytest.approx(total[1] - total[0] - 30.0)
+    assert blocks.network(sets["trim_switch"], "roff", 33) - blocks.network(trim, "roff", 33) == pytest.approx(-10.0)
+    assert sets["resistor_ratio"]["rdac1"] == pytest.approx(72.6e3 * 1.01)
+
+
+def test_budget_needs_the_switches():
+    trim, worst = budget_point(1.0, (300.0, 200.0)), budget_point(1.01, (330.0, 190.0))
+    del worst.checks["roff_switches"]
+    with pytest.raises(MeasurementError):
+        run.budget_sets(trim, worst, (32, 33))
