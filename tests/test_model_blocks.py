@@ -54,7 +54,7 @@ def ideal_state(rail, gain, offset, bit, scale=1.0, leak=LEAK):
 
 
 def ideal_states(codes=None, scale=1.0, leak=LEAK):
-    planned, reference = blocks.static_states(codes)
+    planned, reference = blocks.static_states(codes, 6)
     return {state: ideal_state(*state, scale=scale, leak=leak) for state in planned}, reference
 
 
@@ -68,7 +68,7 @@ def fixture_density(state0, state1):
 
 def test_network_of_known_values():
     states, reference = ideal_states()
-    values = blocks.static_values(states, reference, (27, 1.2), None, None)
+    values = blocks.static_values(states, reference, (27, 1.2), None, None, 6)
     assert values["rin_zero"] == pytest.approx(RIN_FIXED + sum(GAIN_BASE), rel=1e-9)
     assert values["roff_zero"] == pytest.approx(ROFF_FIXED + sum(OFFSET_BASE), rel=1e-9)
     for n in range(6):
@@ -85,12 +85,12 @@ def test_network_of_known_values():
 
 def test_leak_keeps_its_sign():
     states, reference = ideal_states(leak=-3e-9)
-    assert blocks.static_values(states, reference, (27, 1.2), None, None)["leak1"] == pytest.approx(-3e-9, rel=1e-6)
+    assert blocks.static_values(states, reference, (27, 1.2), None, None, 6)["leak1"] == pytest.approx(-3e-9, rel=1e-6)
 
 
 def test_model_density_follows_the_rail():
     states, reference = ideal_states()
-    values = blocks.static_values(states, reference, (27, 1.2), None, None)
+    values = blocks.static_values(states, reference, (27, 1.2), None, None, 6)
     for rail in (0.7, 1.25):
         zero, one = states[(rail, 32, 32, 0)], states[(rail, 32, 32, 1)]
         density = blocks.model_density(values, rail, 32, 32, (zero["out1"], one["out1"]))
@@ -100,9 +100,9 @@ def test_model_density_follows_the_rail():
 
 def test_held_codes_scale_the_steps():
     trim_states, reference = ideal_states()
-    trim = blocks.static_values(trim_states, reference, (27, 1.2), None, None)
+    trim = blocks.static_values(trim_states, reference, (27, 1.2), None, None, 6)
     states, reference = ideal_states((30, 35), scale=1.02)
-    values = blocks.static_values(states, reference, (110, 1.08), (30, 35), trim)
+    values = blocks.static_values(states, reference, (110, 1.08), (30, 35), trim, 6)
     for n in range(6):
         assert values[f"rin_bit{n}"] == pytest.approx(1.02 * GAIN_STEPS[n], rel=1e-9)
     held = states[(0.975, 30, 35, 0)]
@@ -114,21 +114,21 @@ def test_held_codes_scale_the_steps():
 def test_held_codes_need_steps():
     states, reference = ideal_states((30, 35))
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), (30, 35), None)
+        blocks.static_values(states, reference, (27, 1.2), (30, 35), None, 6)
 
 
 def test_a_missed_balance_fails():
     states, reference = ideal_states()
     states[(0.975, 0, 0, 1)]["servo"] += 5e-9
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), None, None)
+        blocks.static_values(states, reference, (27, 1.2), None, None, 6)
 
 
 def test_dead_chain_fails():
     states, reference = ideal_states()
     states[(0.975, 63, 63, 0)]["roff_current"] = 0.0
     with pytest.raises(MeasurementError):
-        blocks.static_values(states, reference, (27, 1.2), None, None)
+        blocks.static_values(states, reference, (27, 1.2), None, None, 6)
 
 
 # ------------------------------------------------------------------------------
@@ -197,7 +197,7 @@ def test_garbled_records_fail(tmp_path, text):
 
 
 def test_pairs_keep_the_planned_order():
-    states, _ = blocks.static_states(None)
+    states, _ = blocks.static_states(None, 6)
     assert blocks.state_pairs(states) == [(0.7, 32, 32), (1.25, 32, 32), (0.975, 0, 0), (0.975, 63, 63)]
     assert blocks.state_pairs(states[::-1]) == [(0.975, 63, 63), (0.975, 0, 0), (1.25, 32, 32), (0.7, 32, 32)]
 
@@ -221,7 +221,7 @@ def static_file(path, states, bit_levels):
 
 
 def test_static_records_at_their_sweep_ends(tmp_path):
-    states, _ = blocks.static_states((30, 35))
+    states, _ = blocks.static_states((30, 35), 6)
     circuit = static_file(tmp_path / "static.txt", states, [0.0, 1.08])
     found = blocks.read_static(circuit, tmp_path / "static.txt", states, 1.08)
     assert sorted(found) == sorted(states)
@@ -230,7 +230,7 @@ def test_static_records_at_their_sweep_ends(tmp_path):
 
 @pytest.mark.parametrize("levels", [[1.08, 0.0], [0.0, 0.81], [0.0]])
 def test_static_record_off_its_end_fails(tmp_path, levels):
-    states, _ = blocks.static_states((30, 35))
+    states, _ = blocks.static_states((30, 35), 6)
     circuit = static_file(tmp_path / "static.txt", states[:len(levels)], levels)
     with pytest.raises(MeasurementError):
         blocks.read_static(circuit, tmp_path / "static.txt", states, 1.08)
@@ -267,6 +267,54 @@ def test_noise_share_and_garbled_noise(tmp_path):
         blocks.read_noise(path)
 
 
+# The vcm divider's resistors in the bias leaf must not count.
+def test_thermal_share_only_from_integrator1():
+    noise = {"inoise_spectrum": 1.5e-7, "onoise_spectrum": 4.0e-7,
+             "onoise_n.xbias.xr2.nr1_body thermal noise": 3.0e-7,
+             "onoise_n.xintegrator1.x9.nr1_body thermal noise": 1.0e-7}
+    assert blocks.thermal_share(noise) == pytest.approx(0.0625)
+    del noise["onoise_n.xintegrator1.x9.nr1_body thermal noise"]
+    assert blocks.thermal_share(noise) == 0
+
+
+def test_band_noise_density(tmp_path):
+    path = tmp_path / "band.txt"
+    path.write_text("inoise_total = 3.0e-05\nonoise_total = 1.4e-04\n")
+    assert blocks.read_band(path) == pytest.approx(3.0e-5 / math.sqrt(31250 - 5 * 8e6 / 65536))
+    assert blocks.read_band(path) == pytest.approx(171.4e-9, rel=1e-3)
+    for text in ("onoise_total = 1.4e-04\n", "inoise_total = 3.0e-05\nonoise_total = x\n", ""):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            blocks.read_band(path)
+
+
+# ------------------------------------------------------------------------------
+# Trim width
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bits", [6, 7])
+def test_trim_width_from_the_pins(bits):
+    ports = ["vdda", "rail"] + [f"trim_gain{n}" for n in range(bits)][::-1] + [f"trim_offset{n}" for n in range(bits)]
+    assert blocks.trim_width(ports) == bits
+    assert blocks.static_states(None, bits)[1] == (2 ** (bits - 1), 2 ** (bits - 1))
+    assert len(blocks.parameter_names(bits)) == 38 + 2 * bits
+
+
+@pytest.mark.parametrize("ports", [["trim_gain0", "trim_gain1", "trim_offset0"],
+                                   ["trim_gain0", "trim_gain2", "trim_offset0", "trim_offset2"], ["vdda", "rail"]])
+def test_bad_trim_pins_fail(ports):
+    with pytest.raises(MeasurementError):
+        blocks.trim_width(ports)
+
+
+def test_width_of_a_value_set():
+    values = {f"{chain}_bit{n}": 1.0 for chain in ("rin", "roff") for n in range(7)}
+    assert blocks.word_bits(values) == 7
+    del values["roff_bit6"]
+    with pytest.raises(MeasurementError):
+        blocks.word_bits(values)
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
@@ -300,9 +348,9 @@ def test_ac_file_read_and_garbled(tmp_path):
 # ------------------------------------------------------------------------------
 
 def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_delays=(0.2e-9, 0.3e-9),
-                 dac_edges=(100e-12, 150e-12)):
+                 dac_edges=(100e-12, 150e-12), track=blocks.FULL_TRACK, start=VREF + 1.4e-3):
     """out2 tracking a comparator whose decision flips up at `upward` and down at `downward`, then one bit pulse."""
-    _, decay, bit_rise = blocks.transient_schedule()
+    _, decay, bit_rise = blocks.transient_schedule(track)
     stop = bit_rise + blocks.BIT_PULSE + 15e-9
     step = 20e-12
     time = numpy.arange(0, stop, step)
@@ -310,7 +358,7 @@ def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_del
 
     # out2 moves against the shown decision, which follows each rising edge's decision half a cycle later
     out2 = numpy.empty_like(time)
-    level, decided, shown, edge = VREF + 1.4e-3, False, False, 0
+    level, decided, shown, edge = start, False, False, 0
     pending, decision_changes = [], []
     for k, t in enumerate(time):
         if edge < rising.size and t >= rising[edge]:
@@ -324,7 +372,7 @@ def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_del
         while pending and t >= pending[0][0]:
             shown = pending.pop(0)[1]
         out2[k] = level
-        slope = blocks.FIRST_STEP / PERIOD * math.exp(-t / decay) if t > 1e-9 else 0.0
+        slope = track.first_step / PERIOD * math.exp(-t / decay) if t > 1e-9 else 0.0
         level += (-slope if shown else slope) * step
     clock = piecewise(time, 0.0, [change for t in rising for change in ((t - EDGE / 2, VDD), (t + PERIOD / 2 - EDGE / 2, 0.0))])
     decision = piecewise(time, 0.0, decision_changes)
@@ -364,6 +412,38 @@ def test_dac_delays_carry_the_bit_skew():
     assert values["dac_edge_time"] == pytest.approx(125e-12, abs=5e-12)
 
 
+# out2 driven 10 mV below, above and below the trips: delays only, no trips
+def pulse_run(centre, **delays):
+    pulses = blocks.Pulses(centre)
+    run = tracking_run(centre + 50e-3, centre + 50e-3, track=blocks.Track(1e-3, pulses.ratio, pulses.cycles),
+                       start=centre, **delays)
+    time = run[0]
+    _, _, bit_rise = blocks.transient_schedule(pulses)
+    rising = blocks.CLOCK_DELAY + PERIOD * numpy.arange(4)
+    decided = [False, True, False, False]
+    changes = [(edge + PERIOD / 2 + (0.4e-9 if now else 0.6e-9) - EDGE / 2, VDD * now)
+               for edge, now, before in zip(rising, decided, [False] + decided[:-1]) if now != before]
+    out2 = numpy.full_like(time, centre - 10e-3)
+    out2[(time > rising[0] + 5e-9) & (time < rising[2])] = centre + 10e-3
+    return [run[0], run[1], out2, piecewise(time, 0.0, changes), *run[4:]], pulses
+
+
+def test_pulses_give_the_delays_without_trips():
+    run, pulses = pulse_run(VREF + 1e-3)
+    values = blocks.comparator_and_dac(*run, VDD, DAC_LEVELS, pulses)
+    assert "comp_offset" not in values and "comp_hysteresis" not in values
+    assert values["bit_delay"] == pytest.approx(0.5e-9, abs=10e-12)
+    assert values["dac1_fall_delay"] == pytest.approx(0.2e-9 + 0.4e-9 - 0.5e-9, abs=10e-12)
+    assert values["dac1_rise_delay"] == pytest.approx(0.3e-9 + 0.6e-9 - 0.5e-9, abs=10e-12)
+
+
+def test_pulses_that_miss_the_trips_fail():
+    run, pulses = pulse_run(VREF + 1e-3)
+    run[3] = VDD * (run[0] > 100e-9)
+    with pytest.raises(MeasurementError):
+        blocks.comparator_and_dac(*run, VDD, DAC_LEVELS, pulses)
+
+
 def test_comparator_that_never_flips_fails():
     run = list(tracking_run(VREF + 0.5e-3, VREF + 0.3e-3))
     run[3] = numpy.zeros_like(run[0])
@@ -376,7 +456,7 @@ def test_comparator_that_never_flips_fails():
 # ------------------------------------------------------------------------------
 
 def full_values():
-    values = blocks.Parameters({name: 1.0 + n for n, name in enumerate(blocks.NAMES)})
+    values = blocks.Parameters({name: 1.0 + n for n, name in enumerate(blocks.parameter_names(6))})
     values.comments.append("from a test")
     return values
 
@@ -385,12 +465,12 @@ def test_file_and_printed_lines(tmp_path, capsys):
     path = tmp_path / "point.params"
     blocks.write_parameters(full_values(), path, ["bench line"])
     lines = [line for line in path.read_text().split("\n") if line and not line.startswith("#")]
-    assert [line.split()[0] for line in lines] == blocks.NAMES
+    assert [line.split()[0] for line in lines] == blocks.parameter_names(6)
     assert all(len(line.split()) == 2 for line in lines)
     assert "# bench line" in path.read_text() and "# from a test" in path.read_text()
     blocks.print_parameters(full_values(), "typical_trim")
     printed = capsys.readouterr().out.strip().split("\n")
-    assert len(printed) == len(blocks.NAMES) and all("=" not in line for line in printed)
+    assert len(printed) == len(blocks.parameter_names(6)) and all("=" not in line for line in printed)
     assert printed[2] == "parameter typical_trim vref 3"
 
 
