@@ -233,7 +233,7 @@ Icarus 13 gets $isunknown of a concatenation wrong (it returned 1 for {16'h0001,
 
 Item 1.16 left OTA1's input error moving with supply and temperature. Operating points of integrator1 on the loop fixture (schematics, no mismatch, out1 held at 0.500 V) showed its cause in the fold nodes. The mirror node x sits at vdda less the Vsg of MP3 (0.60 to 1.00 V over the corners) while out1 sits at 0.5 V. The NMOS cascodes reach a gm/gds of only 28 to 39 at 2 um and about 41 at 4 um, and the long NMOS of this kit keep a gds near a quarter of their drain current per volt even at 12 um, so f1 moved by 1/40 of x - out1 (8 mV at tt, 27 C, 1.32 V). The output conductance of MN1 and MP1 (19 uS together) turned that into 0.5 to 0.8 mV/V at the input. Wider MN1 and MN2 alone, MP3 and MP4 at a quarter of their W/L, and longer MN3 and MN4 each took less than half of the drift away.
 
-The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN3. vby is the fold cascode's gate level plus 5 uA through RBY (136 um of rppd), so MN3's drain (node y) sits about 0.2 V above f1 whatever the supply, and MN3 and MN4 see nearly equal drains. MPC now feeds vby. With out1 held at 0.500 V the input error moves by at most 0.030 mV from its value at 27 C and 1.2 V, over 0 to 110 C and 1.08 to 1.32 V at each of tt, ss and ff (against 0.28 mV at ff before). The loop fixture's own servo holds out1 at 0.496 V, and Rbal and R2 then leave 0.12 uA on out1, which adds a term that follows gm of the input pair (up to 0.053 mV of drift in ota1_input_mv).
+The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN3. vby is the fold cascode's gate level plus 5 uA through RBY (136 um of rppd), so MN3's drain (node y) sits about 0.2 V above f1 whatever the supply, and MN3 and MN4 see nearly equal drains. MPC now feeds vby. With out1 held at 0.500 V the input error moves by at most 0.030 mV from its value at 27 C and 1.2 V, over 0 to 110 C and 1.08 to 1.32 V at each of tt, ss and ff (against 0.28 mV at ff before). The loop fixture's own servo holds out1 at 0.496 V, and Rbal and R2 then leave 0.12 uA on out1, which adds a term that follows gm of the input pair (up to 0.053 mV of drift in ota1_input_mv). Over 30 fixed-seed mismatch samples at typical (trim_range, schematics) ota1_input_mv moves by at most +0.115 mV from 27 C and 1.2 V to 110 C and 1.32 V, and by at most -0.039 mV to 0 C and 1.08 V.
 
 1.34 OTA1 at the saturation knee at slow_hot
 ---------------------------------------------
