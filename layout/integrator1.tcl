@@ -10,47 +10,53 @@ set size(MP1)   {400   1.2  2 20}
 set size(MP2)   {400   1.2  2 20}
 set size(MP3)   {160   4    4  4}
 set size(MP4)   {160   4    4  4}
-set size(MP5)   {40    0.5  1  4}
-set size(MP6)   {40    0.5  1  4}
+set size(MP5)   {80    0.5  1  8}
+set size(MP6)   {80    0.5  1  8}
 set size(MN3)   {80    2    2  4}
 set size(MN4)   {80    2    2  4}
-set size(MN1)   {198   12   2  6}
-set size(MN2)   {198   12   2  6}
+set size(MN5)   {160   1    2  8}
+set size(MN1)   {396   12   2  6}
+set size(MN2)   {396   12   2  6}
 set size(MPB)   {20    1    1  2}
 set size(MPT)   {160   1    1 16}
 set size(MPN)   {10    1    1  1}
 set size(MPC)   {10    1    1  1}
 set size(MPCD)  {10    0.5  1  1}
-set size(MNB)   {18    12   1  2}
-set size(MNS)   {18    12   1  2}
+set size(MNB)   {36    12   1  2}
+set size(MNS)   {36    12   1  2}
 set size(MNCD)  {20    2    1  2}
 set size(MPG)   {10    2    1  1}
 
-set gain_switch     {240  0.13 1 12}
-set offset_switch   {160  0.13 1  8}
+set gain_switch     {100  0.15 1 10}
+set offset_switch   {200  0.15 1 20}
 set inverter_pmos   {2    0.13 1  1}
 set inverter_nmos   {1    0.13 1  1}
 
+# Resistor strings (total length, width, pieces)
+set string(RBAL)    {193   1    8}
+set string(RBN)     {160   1    8}
+set string(RBP)     {114   1    5}
+set string(RBY)     {136   1    8}
+set string(RGL)     {276   0.5 12}
+
 set unit_w          1
 set unit_l          23.3
-set gain_unit_l     2.72
-set offset_unit_l   1.66
-set bias_pieces     6
-set bias_l          162
-set balance_pieces  8
-set balance_l       193
-set level_pieces    12
-set level_l         276
-set level_w         0.5
 set zero_l          7.5
 
 set rin_units       19
 set rdac_units      12
 set roff_units      8
 set roff_half       2
-# Bit and unit count, negative for units in parallel
-set gain_segments   {5 8 4 4 3 2 2 1 1 -2 0 -4}
-set offset_segments {5 8 4 4 3 2 2 1 1 -2 0 -4}
+set roff_strip_w    16
+
+# Chain segments, bit, width and strips in parallel
+set gain_segments   {6 1     1   5 2.01  1   4 4.035 1   3 8.085 1
+                     2 8.085 2   1 8.085 4   0 8.085 8}
+set offset_segments {6 1.505 1   5 3.025 1   4 6.06  1   3 12.13 1
+                     2 12.13 2   1 12.13 4   0 12.13 8}
+
+# Lowest offset bit in the gain chain's row
+set offset_split    3
 
 set cap_units       4
 set cap_side        47.85
@@ -70,9 +76,9 @@ set well_margin     1.0
 set well_space      1.0
 
 set ports {vdda vssa rail vref vcm dac1 bias
-           trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
-           trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1
-           trim_offset0 sum1 sum1_amp out1}
+           trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1
+           trim_gain0 trim_offset6 trim_offset5 trim_offset4 trim_offset3
+           trim_offset2 trim_offset1 trim_offset0 sum1 sum1_amp out1}
 
 # ------------------------------------------------------------------------------
 # Geometry helpers
@@ -296,13 +302,12 @@ set order [concat $half rin [lreverse $half]]
 # Nodes of each string in order, and the units that lie between them
 set string_nodes(rin)  [list rail]
 for {set k 1} {$k < $rin_units} {incr k} {lappend string_nodes(rin) rin_$k}
-lappend string_nodes(rin) gain6
+lappend string_nodes(rin) gain7
 set string_nodes(rdac) [list dac1]
 for {set k 1} {$k < $rdac_units} {incr k} {lappend string_nodes(rdac) rdac_$k}
 lappend string_nodes(rdac) sum1
-set string_nodes(roff) [list sum1]
-for {set k 1} {$k < $roff_units} {incr k} {lappend string_nodes(roff) roff_$k}
-lappend string_nodes(roff) roff8 roff9
+set string_nodes(roff) [list roff_top]
+for {set k 1} {$k <= $roff_units} {incr k} {lappend string_nodes(roff) roff_$k}
 
 proc string_items {order} {
     set items {}
@@ -312,8 +317,8 @@ proc string_items {order} {
         incr used($key)
         set nodes $::string_nodes($key)
         if {$key eq "roff" && $k >= $::roff_units} {
-            set from roff8
-            set to roff9
+            set from roff_$::roff_units
+            set to vssa
             set flip [expr {$::roff_units % 2}]
         } else {
             set from [lindex $nodes $k]
@@ -326,106 +331,112 @@ proc string_items {order} {
     return $items
 }
 
-proc pieces {name count length from to {width ""}} {
+proc pieces {name from to} {
+    lassign $::string($name) length width count
     set items {}
     set node $from
     for {set k 1} {$k <= $count} {incr k} {
         set next [expr {$k == $count ? $to : "${name}_$k"}]
         set nets [expr {$k % 2 ? [list $node $next] : [list $next $node]}]
-        lappend items [resistor ${name}_p$k $length $nets $width]
+        lappend items [resistor ${name}_p$k [snap [expr {$length / double($count)}]] $nets $width]
         set node $next
     }
     return $items
 }
 
-set row0 {}
-foreach k {1 2} {lappend row0 [resistor Rdummy_l$k $unit_l {vssa vssa}]}
+proc unit_dummy {name} {
+    return [resistor $name $::unit_l {vssa vssa}]
+}
+
+set row0 [list [tap ptap vssa]]
+foreach k {1 2} {lappend row0 [unit_dummy Rdummy_l$k]}
 set row0 [concat $row0 [string_items $order]]
-foreach k {1 2} {lappend row0 [resistor Rdummy_r$k $unit_l {vssa vssa}]}
-lappend row0 [tap ptap vssa]
+foreach k {1 2} {lappend row0 [unit_dummy Rdummy_r$k]}
+lappend row0 [resistor ROFF11 $unit_l {offset0 roff_top} $roff_strip_w] [tap ptap vssa]
 set row0 [concat $row0 \
-    [pieces RBAL $balance_pieces [expr {$balance_l / $balance_pieces}] vref out1] \
-    [pieces RBN $bias_pieces [expr {$bias_l / $bias_pieces}] rbn vssa] \
-    [pieces RBP $bias_pieces [expr {$bias_l / $bias_pieces}] vdda rbp] \
-    [pieces RGL $level_pieces [expr {$level_l / $level_pieces}] gate_level vref $level_w]]
+    [pieces RBAL vref out1] \
+    [pieces RBN rbn vssa] \
+    [pieces RBP vdda rbp] \
+    [pieces RBY vby vbnc] \
+    [pieces RGL gate_level vref] \
+    [list [resistor RZ $zero_l {c1_bottom out1}] [tap ptap vssa]]]
 place_row $row0 0
 
 # ------------------------------------------------------------------------------
-# Trim gate drivers and chain segments
+# Trim chain segments
 # ------------------------------------------------------------------------------
 
-proc chain_items {prefix name unit_l segments} {
+# Bit b runs from node b + 1 to its segment node. Strips of one bit lie
+# side by side in parallel.
+proc chain_items {prefix name top segments} {
     set items {}
-    foreach {bit count} $segments {
-        set from ${name}[expr {$bit + 1}]
-        set to ${name}_seg$bit
-        if {$count > 0} {
-            set node $from
-            for {set k 1} {$k <= $count} {incr k} {
-                set next [expr {$k == $count ? $to : "${name}_seg${bit}_$k"}]
-                set nets [expr {$k % 2 ? [list $node $next] : [list $next $node]}]
-                lappend items [resistor ${prefix}${bit}_$k $unit_l $nets]
-                set node $next
-            }
-        } else {
-            for {set k 1} {$k <= -$count} {incr k} {
-                lappend items [resistor ${prefix}${bit}_$k $unit_l [list $from $to]]
-            }
+    foreach {bit width strips} $segments {
+        set from [expr {$bit == 6 ? $top : "${name}[expr {$bit + 1}]"}]
+        for {set k 1} {$k <= $strips} {incr k} {
+            lappend items [resistor ${prefix}${bit}_$k $::unit_l \
+                               [list $from ${name}_seg$bit] $width]
         }
     }
     return $items
 }
 
-# The drivers' two rows line up device for device. The gain chain's
-# drivers sit in their own n-well on gate_level.
+set split [expr {3 * ([lsearch [lmap {bit width strips} $offset_segments {set bit}] $offset_split] + 1)}]
+set offset_upper [lrange $offset_segments 0 [expr {$split - 1}]]
+set offset_lower [lrange $offset_segments $split end]
+
+place_row [concat [list [tap ptap vssa] [unit_dummy RGdummy_l]] \
+               [chain_items RG gain gain7 $gain_segments] \
+               [list [unit_dummy RGdummy_r] [tap ptap vssa] [unit_dummy ROdummy_l]] \
+               [chain_items RO offset sum1 $offset_upper] \
+               [list [unit_dummy ROdummy_m] [tap ptap vssa]]] 0
+place_row [concat [list [tap ptap vssa] [unit_dummy ROdummy_n]] \
+               [chain_items RO offset sum1 $offset_lower] \
+               [list [unit_dummy ROdummy_r] [tap ptap vssa]]] 0
+
+# ------------------------------------------------------------------------------
+# Trim gate drivers and switches
+# ------------------------------------------------------------------------------
+
+# Bit b's segment switch joins its segment node to node b, and its bypass
+# joins node b + 1 to node b. The lowest node of the gain chain is sum1 and
+# that of the offset chain is offset0, at ROFF11.
+proc switch_items {name tag top bottom spec} {
+    set items {}
+    foreach bit {6 5 4 3 2 1 0} {
+        set from [expr {$bit == 6 ? $top : "${name}[expr {$bit + 1}]"}]
+        set source [expr {$bit == 0 ? $bottom : "${name}$bit"}]
+        lappend items {*}[mos_items nmos MS$tag$bit $spec [list ${name}_seg$bit ${name}_on$bit $source]]
+        lappend items {*}[mos_items nmos MB$tag$bit $spec [list $from ${name}_off$bit $source]]
+        if {$bit % 2 == 0} {lappend items [tap ptap vssa]}
+    }
+    return $items
+}
+
+# The drivers' two rows line up device for device, both chains' PMOS in
+# n-wells on gate_level. The gain switches follow the NMOS drivers.
 set driver_pitch 1.5
-set row1 {}
-set row2 {}
-foreach chain {gain offset} pin {trim_gain trim_offset} tag {G O} supply {gate_level vdda} {
-    lappend row1 [list well ""] [tap ptap vssa]
-    lappend row2 [list well $supply] [tap ntap $supply]
-    foreach bit {5 4 3 2 1 0} {
-        lappend row1 {*}[in_slot $driver_pitch [concat \
+set row_nmos {}
+set row_pmos {}
+foreach chain {gain offset} pin {trim_gain trim_offset} tag {G O} {
+    lappend row_nmos [list well ""] [tap ptap vssa]
+    lappend row_pmos [list well gate_level] [tap ntap gate_level]
+    foreach bit {6 5 4 3 2 1 0} {
+        lappend row_nmos {*}[in_slot $driver_pitch [concat \
             [mos_items nmos MNI$tag${bit}a $inverter_nmos [list ${chain}_off$bit $pin$bit vssa]] \
             [mos_items nmos MNI$tag${bit}b $inverter_nmos [list ${chain}_on$bit ${chain}_off$bit vssa]]]]
-        lappend row2 {*}[in_slot $driver_pitch [concat \
-            [mos_items pmos MPI$tag${bit}a $inverter_pmos [list ${chain}_off$bit $pin$bit $supply]] \
-            [mos_items pmos MPI$tag${bit}b $inverter_pmos [list ${chain}_on$bit ${chain}_off$bit $supply]]]]
+        lappend row_pmos {*}[in_slot $driver_pitch [concat \
+            [mos_items pmos MPI$tag${bit}a $inverter_pmos [list ${chain}_off$bit $pin$bit gate_level]] \
+            [mos_items pmos MPI$tag${bit}b $inverter_pmos [list ${chain}_on$bit ${chain}_off$bit gate_level]]]]
         if {$bit % 2 == 0} {
-            lappend row1 [tap ptap vssa]
-            lappend row2 [tap ntap $supply]
+            lappend row_nmos [tap ptap vssa]
+            lappend row_pmos [tap ntap gate_level]
         }
     }
 }
-
-lappend row1 [list well ""] {*}[chain_items RG gain $gain_unit_l $gain_segments]
-lappend row1 [tap ptap vssa] {*}[chain_items RO offset $offset_unit_l $offset_segments]
-lappend row1 [resistor ROFF11 $offset_unit_l {roff9 offset6}]
-lappend row1 [resistor RZ $zero_l {c1_bottom out1}]
-lappend row1 [tap ptap vssa]
-place_row $row1 0
-place_row $row2 0
-
-# ------------------------------------------------------------------------------
-# Trim switches
-# ------------------------------------------------------------------------------
-
-set row3 [list [tap ptap vssa]]
-foreach bit {5 4 3 2 1 0} {
-    set source [expr {$bit == 0 ? "sum1" : "gain$bit"}]
-    set row3 [concat $row3 \
-        [mos_items nmos MSG$bit $gain_switch [list gain_seg$bit gain_on$bit $source]] \
-        [mos_items nmos MBG$bit $gain_switch [list gain[expr {$bit + 1}] gain_off$bit $source]]]
-    if {$bit % 2 == 0} {lappend row3 [tap ptap vssa]}
-}
-foreach bit {5 4 3 2 1 0} {
-    set source [expr {$bit == 0 ? "vssa" : "offset$bit"}]
-    set row3 [concat $row3 \
-        [mos_items nmos MSO$bit $offset_switch [list offset_seg$bit offset_on$bit $source]] \
-        [mos_items nmos MBO$bit $offset_switch [list offset[expr {$bit + 1}] offset_off$bit $source]]]
-    if {$bit % 2 == 0} {lappend row3 [tap ptap vssa]}
-}
-place_row $row3 0
+lappend row_nmos [list well ""] [tap ptap vssa] {*}[switch_items gain G gain7 sum1 $gain_switch]
+place_row $row_nmos 0
+place_row $row_pmos 0
+place_row [concat [list [tap ptap vssa]] [switch_items offset O sum1 offset0 $offset_switch]] 0
 
 # ------------------------------------------------------------------------------
 # OTA1
@@ -435,24 +446,23 @@ lassign [mos_items nmos MN1 $size(MN1) {f1 vbn vssa}] mn1a mn1b
 lassign [mos_items nmos MN2 $size(MN2) {f2 vbn vssa}] mn2a mn2b
 set ota_first [llength $rows]
 set ring_taps [list T[expr {$tap_count + 1}] T[expr {$tap_count + 3}]]
-place_row [list [tap ptap vssa] $mn1a [tap ptap vssa] $mn2a \
-               [tap ptap vssa]] 0
-place_row [list [tap ptap vssa] $mn2b [tap ptap vssa] $mn1b \
-               [tap ptap vssa]] 0
+place_row [list [tap ptap vssa] $mn1a [tap ptap vssa] $mn2a [tap ptap vssa] \
+               {*}[mos_items nmos MNB $size(MNB) {vbn vbn vssa}] [tap ptap vssa]] 0
+place_row [list [tap ptap vssa] $mn2b [tap ptap vssa] $mn1b [tap ptap vssa] \
+               {*}[mos_items nmos MNS $size(MNS) {vbpc vbn vssa}] [tap ptap vssa]] 0
 
-lassign [mos_items nmos MN3 $size(MN3) {x vbnc f1}] mn3a mn3b
+lassign [mos_items nmos MN3 $size(MN3) {y vbnc f1}] mn3a mn3b
 lassign [mos_items nmos MN4 $size(MN4) {out1 vbnc f2}] mn4a mn4b
 set l3 [lindex $size(MN3) 1]
 place_row [list [tap ptap vssa] [dummy nmos DN1 $l3 vssa] $mn3a $mn4a $mn4b $mn3b \
                [dummy nmos DN2 $l3 vssa] [tap ptap vssa] \
-               {*}[mos_items nmos MNB $size(MNB) {vbn vbn vssa}] \
-               {*}[mos_items nmos MNS $size(MNS) {vbpc vbn vssa}] \
+               {*}[mos_items nmos MN5 $size(MN5) {x vby y}] \
                {*}[mos_items nmos MNCD $size(MNCD) {vbnc vbnc rbn}] \
                [tap ptap vssa] [list well vdda] [tap ntap vdda] \
                {*}[mos_items pmos MPB  $size(MPB)  {bias bias vdda}] \
                {*}[mos_items pmos MPT  $size(MPT)  {tail bias vdda}] [tap ntap vdda] \
                {*}[mos_items pmos MPN  $size(MPN)  {vbn bias vdda}] \
-               {*}[mos_items pmos MPC  $size(MPC)  {vbnc bias vdda}] \
+               {*}[mos_items pmos MPC  $size(MPC)  {vby bias vdda}] \
                {*}[mos_items pmos MPCD $size(MPCD) {vbpc vbpc rbp}] \
                {*}[mos_items pmos MPG  $size(MPG)  {gate_level bias vdda}] [tap ntap vdda] \
                {*}[mos_items pmos MP5  $size(MP5)  {x vbpc t1}] \
