@@ -254,10 +254,10 @@ ngspice has no periodic noise analysis, so the model's noise is drawn from a see
      - 60.9 deg
      - 55 deg
    * - OTA1 phase margin, integrator1 alone (signoff/integrator1.toml, extracted)
-     - 59.4 deg
-     - 61.6 deg
-     - 57.3 deg
-     - 60.1 deg
+     - 67.5 deg
+     - 69.5 deg
+     - 65.4 deg
+     - 68.0 deg
      - 55 deg
    * - OTA2 phase margin (stability_integrator2, transistors)
      - 82.6 deg
@@ -304,7 +304,7 @@ The second is the model's output spectrum for a -6 dBFS tone at typical, over 65
 
 .. image:: spectrum.png
 
-The drawn first integrator follows (``make picture``). Its rail, DAC and offset resistors lie in one common-centroid rppd row with dummies at both ends, OTA1's input pair is a cross-coupled quad inside a guard ring, and C1 is four equal cap_cmim units.
+The drawn first integrator follows (``make picture``). Its rail, DAC and offset resistors lie in one common-centroid rppd row with dummies at both ends, the width-scaled segments of both trim chains lie in bit order in the two rows above it, OTA1's input pair is a cross-coupled quad inside a guard ring, and C1 is four equal cap_cmim units.
 
 .. image:: integrator1_layout.png
 

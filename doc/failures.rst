@@ -294,3 +294,8 @@ model_trim took 82 CPU seconds at typical before the change above and 150 to 160
 -------------------------
 
 `design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.
+
+1.51 integrator1's core area with the seven-bit chains (open)
+--------------------------------------------------------------
+
+The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.9 um (58,173 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 196 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
