@@ -294,3 +294,13 @@ model_trim took 82 CPU seconds at typical before the change above and 150 to 160
 -------------------------
 
 `design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.
+
+1.61 Cost of a whole-circuit cycle
+-----------------------------------
+
+The whole-circuit transients took 1.3 to 1.6 CPU seconds a cycle, most of CI's time. On a 40-cycle cut of the conversion at typical, KLU solved the same time points 15 % faster with identical figures, and reltol 2e-4 in place of 1e-4 took 14 % fewer time points. Side by side on the full conversion at typical and 1.0 V (integrator1 extracted, before the seven-bit chains), the two together took 82,244 time points against 97,879 and 10.9 against 14.2 minutes on a shared machine. The density (0.54948) and the charge-balance density (0.54894) did not move, tau1 moved from 9.0535 to 9.0533 Ts, out1's extremes by 0.07 and 0.2 mV and out2's by 1.5 and 2.0 mV, against margins of more than 50 mV. The whole-circuit decks (conversion, swing, recovery and the transistor side of model_agreement) now set both options themselves, because KLU breaks .noise and the other benches keep the global options.
+
+1.62 Swing rows from one transient
+-----------------------------------
+
+The swing rows took one transient of 224 cycles at each end and corner. The bench now starts up once, converts 0.6 V and then 1.3 V, each after 32 cycles of settling and over 160 counted cycles, and prints each extreme once for each end, so every value is still judged. That is 418 cycles a corner against 448. At typical (integrator1 extracted, before the seven-bit chains) the run gave out1 0.4503 to 0.5497 V and out2 0.4534 to 0.7434 V, against 0.449 to 0.550 V and 0.454 to 0.746 V from the two runs of the last CI.
