@@ -33,7 +33,7 @@ set inverter_pmos   {2    0.13 1  1}
 set inverter_nmos   {1    0.13 1  1}
 
 # Resistor strings (total length, width, pieces)
-set string(RBAL)    {193   1    8}
+set string(RBAL)    {193   1   10}
 set string(RBN)     {160   1    8}
 set string(RBP)     {114   1    5}
 set string(RBY)     {136   1    8}
@@ -159,7 +159,17 @@ proc place_item {item x y} {
                 guard 0 topc 1 botc 0 conn_gates 1 viasrc 80 viadrn 80
         }
         rppd {
-            magic::gencell sg13g2::rppd $name {*}$parameters bar 0 guard 0
+            set drawn $parameters
+            set stretch {}
+            foreach {key direction} {w e l n} {
+                set value [dict get $parameters $key]
+                if {round($value / 0.005) % 2} {
+                    dict set drawn $key [snap [expr {$value - 0.005}]]
+                    lappend stretch $direction
+                }
+            }
+            magic::gencell sg13g2::rppd $name {*}$drawn bar 0 guard 0
+            if {$stretch ne ""} {stretch_cell [instance list celldef $name] $stretch}
         }
         ntap - ptap {
             set tap tap_$kind
@@ -183,6 +193,31 @@ proc place_item {item x y} {
         }
     }
     return [bounds $name]
+}
+
+# The kit's resistor generator draws the body about its centre, so a width
+# or length of an odd number of grid steps came out one step larger. Such a
+# resistor is generated one step smaller, and the right or upper half of its
+# cell is then stretched by one step.
+set stretched {}
+
+proc stretch_cell {cell directions} {
+    if {$cell in $::stretched} return
+    lappend ::stretched $cell
+    load $cell
+    foreach direction $directions {
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        if {$direction eq "e"} {
+            box [expr {($x1 + $x2) / 2.0}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]
+        } else {
+            box [expr {$x1 - 1}] [expr {($y1 + $y2) / 2.0}] [expr {$x2 + 1}] [expr {$y2 + 1}]
+        }
+        select area
+        stretch $direction 0.005
+        select clear
+    }
+    load integrator1
 }
 
 proc register {net x y direction row} {
