@@ -9,7 +9,7 @@ bosrailmeter rail telemetry macro
 1 Description
 =============
 
-bosrailmeter digitizes the core rail of an AI accelerator (0.6 to 1.3 V) in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, turns the rail into a one-bit stream whose density is nominally D = Vrail - 0.45 V, and a sinc3 decimator by 128 turns the stream into a 16-bit code at 62.5 kS/s with code / 65536 = D. The modulator runs from its own 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C. A 0.6 V reference, a 10 uA bias current and the clock come from outside. Two 6-bit trim words set the gain and the offset, and a two-point production trim at 27 C and 1.2 V brings the error within 4 mV.
+bosrailmeter digitizes the core rail of an AI accelerator (0.6 to 1.3 V) in IHP SG13G2. A second-order continuous-time delta-sigma modulator, clocked at 8 MHz, turns the rail into a one-bit stream whose density is nominally D = Vrail - 0.45 V, and a sinc3 decimator by 128 turns the stream into a 16-bit code at 62.5 kS/s with code / 65536 = D. The modulator runs from its own 1.2 V analog supply (1.08 to 1.32 V) on sg13_lv devices over 0 to 110 C. A 0.6 V reference, a 10 uA bias current and the clock come from outside. Two 7-bit trim words set the gain and the offset, and a two-point production trim at 27 C and 1.2 V brings the error within 4 mV.
 
 The rail drives a resistor into the virtual ground of an active-RC integrator with a folded-cascode OTA, and a second active-RC integrator with a two-stage Miller OTA follows it. A StrongARM comparator decides on the rising clock edge, a flip-flop retimes the decision on the falling edge, and an NRZ resistor DAC switched between vref and ground feeds it back. A capacitor from a second DAC output into the second integrator compensates the half-cycle loop delay. Both integrators hold a virtual ground of vref / 2, so the density follows vref and not the supply. The continuous-time input needs no anti-aliasing filter, because the loop filter itself rejects rail noise near multiples of the clock.
 
@@ -46,10 +46,10 @@ The macro's pins are listed below. Digital pins swing from vssa to vdda.
      - digital in
      - 8 MHz, 50 % duty
      - modulator and decimator clock
-   * - trim_gain[5:0], trim_offset[5:0]
+   * - trim_gain[6:0], trim_offset[6:0]
      - digital in
      - static
-     - trim words, 100000 before trim
+     - trim words, 1000000 before trim
    * - bitstream
      - digital out
      - 8 MHz

@@ -22,6 +22,7 @@ OUT2_RANGE = (0.38, 0.82)
 WINDOW = 64
 COUNT_TOLERANCE = 2
 FULL_SCALE = 65536
+SPAN = 382
 
 
 def range_recovery(time, out1, out2, event_end, period):
@@ -83,9 +84,9 @@ def decimate(bits, folder):
 
 
 def word_errors(words, event_cycle, rail):
-    """Rail-referred error (mV) of each word that ends after the event, in order."""
+    """(cycles from the end of the event to the word's last bit, rail-referred error in mV) of each later word."""
     nominal = rail - DENSITY_OFFSET
-    return [1000 * (code / FULL_SCALE - nominal) for cycle, code in words if cycle > event_cycle]
+    return [(cycle - event_cycle, 1000 * (code / FULL_SCALE - nominal)) for cycle, code in words if cycle > event_cycle]
 
 
 def main(argv):
@@ -99,9 +100,11 @@ def main(argv):
     print(f"density_recovery_cycles = {density_recovery(decided, event_cycle, settings['vrail'] - DENSITY_OFFSET)}")
     with tempfile.TemporaryDirectory(dir=bench_path(".")) as folder:
         errors = word_errors(decimate(decided, folder), event_cycle, settings["vrail"])
-    if len(errors) < 4:
-        raise MeasurementError(f"only {len(errors)} words after the event, 4 needed")
-    for index, error in enumerate(errors, start=1):
+    if not errors or errors[-1][0] < SPAN:
+        raise MeasurementError(f"no word weighs only bits after the event (the last ends {errors[-1][0] if errors else 0}"
+                               f" cycles after it, {SPAN} needed)")
+    for index, (cycles, error) in enumerate(errors, start=1):
+        print(f"word{index}_end_cycles = {cycles}")
         print(f"word{index}_error_mv = {error:.3f}")
 
 

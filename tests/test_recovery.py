@@ -63,9 +63,9 @@ def test_density_recovery_fails_on_a_short_or_wrong_run():
 def test_word_errors_after_the_event_with_their_sign():
     words = [(128, 20000), (256, 36700), (384, 35400)]
     errors = recovery.word_errors(words, 200, 1.0)
-    assert len(errors) == 2
-    assert errors[0] == pytest.approx(1000 * (36700 / 65536 - 0.55))
-    assert errors[0] > 9.9 and errors[1] < 0
+    assert [cycles for cycles, _ in errors] == [56, 184]
+    assert errors[0][1] == pytest.approx(1000 * (36700 / 65536 - 0.55))
+    assert errors[0][1] > 9.9 and errors[1][1] < 0
 
 
 def test_words_of_the_rtl_decimator(tmp_path):
@@ -82,3 +82,12 @@ def test_garbled_or_missing_words_fail():
         recovery.read_words("word 12 x\n")
     with pytest.raises(MeasurementError):
         recovery.read_words("bits = 10\n")
+
+
+def test_missing_run_files_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        recovery.main([])
+    (tmp_path / "recovery.txt").write_text("vrail 1.0\nvdd 1.2\nperiod 125e-9\n")
+    with pytest.raises(MeasurementError):
+        recovery.main([])

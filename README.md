@@ -174,11 +174,12 @@ The other targets follow. None of them gates CI.
 | `make picture` | the layout picture in `doc/` |
 | `make loop-sweep` | the behavioural sweep of the loop coefficients, recorded in `build/loop_sweep.txt` |
 | `make crossings` | each block's shortest bench at the crossed corners of `crossings/crossings.toml` |
-| `make duty` | the conversion at typical with 45 % and 55 % clock duty |
+| `make duty` | the conversion at fast_cold and 1.25 V with 45 % and 55 % clock duty |
+| `make recovery` | the whole circuit at typical recovering from a rail held at 1.45 V for 64 cycles, with the decimated words after it |
 | `make decimator` | the decimator's two Icarus benches and its stock OpenROAD flow, as CI runs them |
 | `make plots` | the datasheet's curves in `doc/`, from the tables of the last `make signoff` |
 
-The run of `make duty` on the first cut's schematics gave density errors within -0.0026 to -0.0005 at 0.7, 1.0 and 1.25 V for both duties, out1 within 0.421 to 0.589 V and out2 within 0.484 to 0.703 V. It was not run again after the loop's revision.
+DUTY_RECOVERY_PLACEHOLDER
 
 ## 6 Layout of the project
 
@@ -192,6 +193,7 @@ The run of `make duty` on the first cut's schematics gave density errors within 
 | `loop/` | the behavioural loop and its coefficient sweep |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners |
+| `records/` | the configuration of recorded whole-circuit runs outside CI (recovery) |
 | `model/` | the real-number model, its test programs, its block simulations and the command of the model benches |
 | `rtl/`, `tb/`, `flow/` | the sinc3 decimator, its Icarus testbenches, and its OpenROAD flow script with constraints |
 | `doc/` | datasheet, design review findings, design failures, crossed corners, the curves and the layout picture |
