@@ -85,6 +85,27 @@ The decimator is placed in the digital domain at 1.2 V and has the pins below.
 
 After vdda, vref and ibias are up and the clock runs, the loop reaches its steady pattern within about 26 cycles at every corner. The decimator's first valid word follows 387 rising clock edges after rst_n is released, once the filter holds 382 bits of stream, and a new word follows every 128 cycles (16 us). A step of the rail has fully reached the code by the fourth word after it, because each word weighs the last 382 bits.
 
+An overload or a stopped clock latches no state. A stopped clock rails both integrators within about 0.5 us. After the rail was held at 0 V or 1.45 V for 64 cycles, or the clock low for 5 us, and 1.0 V then applied with a running clock, out1 and out2 were back in range after 15 to 41 cycles and the density right after 55 to 77 cycles, at typical, slow_cold and fast_cold. These figures come from the runs of the design review's third round (item 26) on the revision before the seven-bit chains, with integrator1 extracted. The third decimated word after the event was off by up to 131 mV and the fourth within about 1 mV. Words that include bits from before the event's end must therefore be discarded by the user until one whole word (382 bits) has passed.
+
+The run of ``make recovery`` on the schematics with OTA1's mirror-side cascode and the first seven-bit chains, at typical, with the rail at 1.45 V for 64 cycles and then 1.0 V, gave the figures below. A 64-bit window counts right once it holds its nominal count within 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - After the event
+   * - out1 and out2 back in range
+     - 12 cycles
+   * - Every later 64-bit window within 2 counts of nominal
+     - 12 cycles
+   * - Word ending 258 cycles after the event
+     - 65.5 mV off
+   * - Word ending 386 cycles after the event, the first without event bits
+     - 0.39 mV off
+   * - Word ending 514 cycles after the event
+     - 0.40 mV off
+
 The code reads the rail as
 
     Vrail = code / 65536 + 0.45 V
