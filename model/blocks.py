@@ -839,7 +839,9 @@ def dynamic_values(circuit, folder, label, vdd, lean=False):
 # ------------------------------------------------------------------------------
 
 CLOCK_DELAY    = 50e-9
-BIT_PULSE      = 40e-9
+BIT_PULSE      = 25e-9
+BIT_GAP        = 10e-9                  # last decision's clock edge to the bit pulse
+READ_MARGIN    = 5e-9                   # run on past the edge that reads the last decision
 TRACK_LOAD     = 2.5e-12                # C2, which the tracking current charges
 DECISION_LOAD  = 45e-15                 # bit wire and the DAC's two input inverters
 MAXIMUM_STEP   = 5e-9
@@ -878,11 +880,18 @@ PULSE_START = 5e-9                      # drive after a decision edge, s
 PULSE_WIDTH = 115e-9
 
 
+# The bit pulse fits in the half cycle between the last decision and the
+# rising edge that reads it. The decision is latched there, so the DAC's kick
+# on out2 reaches no decision that is read, and the run saves a cycle.
 def transient_schedule(track=FULL_TRACK):
-    """End of the tracking, the tracking current's time constant and the bit's rise."""
+    """End of the tracking (the rising edge that reads the last decision), the tracking current's time constant and the bit's rise."""
     track_end = CLOCK_DELAY + track.cycles * PERIOD
     decay = PERIOD / math.log(1 / track.ratio)
-    return track_end, decay, track_end + 0.3 * PERIOD
+    return track_end, decay, track_end - PERIOD / 2 + BIT_GAP
+
+
+def transient_stop(track=FULL_TRACK):
+    return transient_schedule(track)[0] + READ_MARGIN
 
 
 class TrackOutOfReach(MeasurementError):
@@ -950,16 +959,22 @@ def transient_additions():
     ]
 
 
-def transient_control(label, vdd, codes, maximum_step=MAXIMUM_STEP, start_shift=0.0, track=FULL_TRACK):
+# reset sets the deck's own temperature again, so option temp follows every
+# reset. The last analysis of a deck leaves its settings in place, which saves
+# a reload of the circuit (0.45 s).
+def transient_control(label, point, codes, maximum_step=MAXIMUM_STEP, start_shift=0.0, track=FULL_TRACK, last=False):
+    temp, vdd = point
     gain_code, offset_code = codes
     _, _, bit_rise = transient_schedule(track)
-    stop = bit_rise + BIT_PULSE + 15e-9
+    stop = transient_stop(track)
     signals = "v(clk) v(out2) v(decision) v(vref) v(bit) v(dac1)"
     settings = [f"alterparam {name}={value}" for name, value in track_settings(track).items()]
     if isinstance(track, Pulses):
         start_shift += track.centre - PULSE_SWING - OUT2_TARGET
-    shifted = settings + [f"alterparam out2_target={OUT2_TARGET + start_shift}", "reset"]
-    restored = [f"alterparam out2_target={OUT2_TARGET}", "reset"] if start_shift else []
+    shifted = settings + [f"alterparam out2_target={OUT2_TARGET + start_shift}", "reset", f"option temp={temp}"] \
+        if start_shift or track != FULL_TRACK else []
+    restored = [f"alterparam out2_target={OUT2_TARGET}", "reset", f"option temp={temp}"] \
+        if start_shift and not last else []
     return ["delete all", f"save {signals}"] + shifted + state_control(STEP_RAIL, gain_code, offset_code, 0, vdd) + [
         f"alter @vclk[pulse] = [ 0 {vdd} {CLOCK_DELAY} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD} ]",
         f"alter @vbit[pulse] = [ 0 {vdd} {bit_rise} 100p 100p {BIT_PULSE} 1 ]",
@@ -981,7 +996,7 @@ def transient_values(folder, label, vdd, levels, track=FULL_TRACK):
 
 
 def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels, track=FULL_TRACK):
-    track_end, _, _ = transient_schedule(track)
+    track_end, _, bit_rise = transient_schedule(track)
     values = Parameters()
 
     # trip points from the tracking
@@ -1000,14 +1015,17 @@ def comparator_and_dac(time, clock, out2, decision, vref, bit, dac1, vdd, levels
     # The bit's own rise and fall delays differ; their mean is the bit delay and
     # each difference goes into the DAC edge that follows, so that the model's
     # clock-to-dac1 time is right for both edges.
-    tracking = time < track_end
+    tracking = time < bit_rise
     rise, fall = bit_delays(time[tracking], clock[tracking], decision[tracking], vdd)
+    pulsed = time >= bit_rise
+    if numpy.ptp(decision[pulsed]) > vdd / 2:
+        raise MeasurementError("the decision moved while the DAC switched")
     values["bit_delay"] = 0.5 * (rise + fall)
 
     # DAC edges after the tracking
     bit_rises = rising_edges(time, bit, vdd / 2)
     bit_falls = falling_edges(time, bit, vdd / 2)
-    bit_rises, bit_falls = bit_rises[bit_rises > track_end], bit_falls[bit_falls > track_end]
+    bit_rises, bit_falls = bit_rises[bit_rises > bit_rise - PERIOD / 4], bit_falls[bit_falls > bit_rise - PERIOD / 4]
     if bit_rises.size != 1 or bit_falls.size != 1 or not bit_falls[0] > bit_rises[0]:
         raise MeasurementError("the bit pulse does not rise and fall once")
     high, low = levels
@@ -1043,20 +1061,19 @@ def characterize(header_text, netlist_path, folder, point, codes=None, dynamic=T
     return characterize_points(header_text, netlist_path, folder, [("point", point, codes, dynamic, steps)])["point"]
 
 
-def characterize_points(header_text, netlist_path, folder, requests):
+def characterize_points(header_text, netlist_path, folder, requests, nodesets=None):
     """{label: parameters} of several points from one ngspice process.
 
     A request is (label, point, codes, dynamic, steps) as for characterize;
     steps may also name an earlier request of the same call. dynamic is False,
     True for the full set, or Pulses(centre) for a lean set: AC at 10 points a
-    decade and a short transient that leaves out the comparator's trips."""
+    decade and a short transient that leaves out the comparator's trips.
+    nodesets, node voltages from operating_points at the first request's
+    point, start every analysis's Newton iteration there."""
     netlist_path = str(pathlib.Path(netlist_path).resolve())
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        circuit = Circuit(pathlib.Path(netlist_path).read_text())
-    except OSError as error:
-        raise MeasurementError(f"{netlist_path}: {error}") from None
+    circuit = read_circuit(netlist_path)
 
     plans = []
     for label, point, codes, dynamic, steps in requests:
@@ -1072,6 +1089,7 @@ def characterize_points(header_text, netlist_path, folder, requests):
     # one deck, every point in turn
     dynamic = any(plan[3] for plan in plans)
     additions = DYNAMIC_ADDITIONS + transient_additions() if dynamic else ["vjoin1 sum1_amp sum1 0", "vjoin2 sum2_amp sum2 0"]
+    additions = additions + nodeset_lines(nodesets or {})
     header = header_at(header_text, *plans[0][1])
 
     def deck(maximum_step, shifts):
@@ -1083,7 +1101,8 @@ def characterize_points(header_text, netlist_path, folder, requests):
             if wanted:
                 track = FULL_TRACK if wanted is True else wanted
                 control += dynamic_control(circuit, label, vdd, reference, lean=wanted is not True)
-                control += transient_control(label, vdd, reference, maximum_step, shifts.get(label, 0.0), track)
+                control += transient_control(label, (temp, vdd), reference, maximum_step, shifts.get(label, 0.0), track,
+                                             last=number == len(plans) - 1)
         return fixture_deck(f"loop fixture at {len(plans)} points", header, netlist_path, additions, control)
 
     # A run is repeated once where a transient stopped with a timestep too small
@@ -1118,6 +1137,73 @@ def characterize_points(header_text, netlist_path, folder, requests):
                          "out2 " + ", ".join(f"{1e3 * shift:+g} mV" for shift in shifts.values()) + " off its level "
                          "(first_blocks.log)")
     raise MeasurementError("the block simulations did not finish in two runs")
+
+
+def read_circuit(netlist_path):
+    try:
+        return Circuit(pathlib.Path(netlist_path).read_text())
+    except OSError as error:
+        raise MeasurementError(f"{netlist_path}: {error}") from None
+
+
+# ------------------------------------------------------------------------------
+# Operating points for nodesets
+# ------------------------------------------------------------------------------
+
+# Without a nodeset every analysis solves its operating point from the
+# junction guesses by gmin stepping, about 1.1 s each. With every node set at
+# the solution of the same point, Newton converges in a few iterations. A
+# solution at 27 C and 1.2 V did not converge directly at 0 C and 1.08 V, so
+# each point takes its own.
+def operating_points(header_text, netlist_path, folder, requests):
+    """{label: {node: voltage}} at STEP_RAIL and bit 1, one request (label, point, codes) after another in one process."""
+    netlist_path = str(pathlib.Path(netlist_path).resolve())
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not requests:
+        raise MeasurementError("no point to solve")
+    labels = [label for label, _, _ in requests]
+    if len(set(labels)) != len(labels) or not all(re.fullmatch(r"\w+", str(label)) for label in labels):
+        raise MeasurementError(f"point labels {labels} must be single words, each once")
+    control = []
+    for number, (label, (temp, vdd), codes) in enumerate(requests):
+        if number:
+            control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
+        control += ["delete all"] + state_control(STEP_RAIL, *codes, 1, vdd) + ["op", f"print all > {label}_op.txt"]
+    additions = DYNAMIC_ADDITIONS + transient_additions()
+    header = header_at(header_text, *requests[0][1])
+    run_deck(folder, "points", fixture_deck(f"operating points at {len(requests)} points", header, netlist_path,
+                                            additions, control), [f"{label}_" for label in labels])
+    return {label: read_operating_point(folder / f"{label}_op.txt") for label in labels}
+
+
+def read_operating_point(path):
+    """Node voltages of `print all` after an op; branch currents and device-internal values (names with #) are left out."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    voltages = {}
+    for line in filter(str.strip, lines):
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or not re.fullmatch(r"[\w.:\[\]]+(#\S+)?", name):
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+        if "#" in name:
+            continue
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable value in '{line}'") from None
+        if not math.isfinite(voltages[name]):
+            raise MeasurementError(f"{path}: {name} is not a number")
+    if missing := [name for name in ("vdda", "sum1", "out1", "sum2", "out2", "decision") if name not in voltages]:
+        raise MeasurementError(f"{path}: no voltage at {', '.join(missing)}")
+    return voltages
+
+
+def nodeset_lines(voltages):
+    return [f".nodeset v({name})={value:.12g}" for name, value in voltages.items()]
 
 
 def point_values(circuit, folder, plans, notes):

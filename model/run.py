@@ -26,9 +26,13 @@ SWEEP_ENDS = [(0.0, 1.08), (0.0, 1.32), (110.0, 1.08), (110.0, 1.32)]
 SPECTRUM = {"samples": 65536, "tone_cycles": 47, "tone_amplitude": 0.25}
 ALIAS    = {"samples": 64000, "tone_cycles": 37, "tone_amplitude": 0.1, "alias_cycles": 63920, "alias_amplitude": 0.1}
 
-# agreement on the transistor bench's timing
+# Agreement on the transistor bench's timing. Both sides count the same 96
+# cycles after the same 64. On transistor runs at typical (384 counted cycles
+# at 0.7, 1.0 and 1.25 V, integrator1 extracted) the charge-balance density of
+# every 96-cycle window lay within -0.00044 to +0.00055 of the 384-cycle value,
+# against the row's 0.01, and each transistor run shortens from 256 to 160 cycles.
 AGREEMENT_LEVELS = (0.7, 1.25)
-COUNT_CYCLES     = 192
+COUNT_CYCLES     = 96
 SKIP_CYCLES      = 64
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -349,9 +353,17 @@ def trim(environment, seed):
     bits = blocks().trim_width_of(netlist)
     design = write_design(folder / "design.params", bits)
 
+    # operating points at every point, mid codes
+    points = [corner] + [point for point in SWEEP_ENDS if point != corner]
+    every = list(dict.fromkeys([TRIM_POINT] + points))
+    middle = blocks().mid_code(bits)
+    solved = blocks().operating_points(header, netlist, folder / "blocks_points",
+                                       [(point_label(point), point, (middle, middle)) for point in every])
+
     # the trim point: chains at mid code, the full dynamic set
     trim_label = point_label(TRIM_POINT)
-    found = blocks().characterize_points(header, netlist, folder / "blocks_trim", [("trim", TRIM_POINT, None, True, None)])
+    found = blocks().characterize_points(header, netlist, folder / "blocks_trim", [("trim", TRIM_POINT, None, True, None)],
+                                         solved[trim_label])
     trim_values = merged(found["trim"], found["trim"], labels=(trim_label, trim_label, trim_label))
     path = parameter_file(folder, "trim", trim_values, ["trim point, mid codes"])
 
@@ -365,17 +377,19 @@ def trim(environment, seed):
     codes = tuple(int(code) for code in codes)
     echo(figures)
 
-    # The held codes at the corner's own point and the four ends, in one process.
-    # Away from the trim point each point has its own lean dynamic set, whose
-    # short transient drives out2 across the trim point's trips, so the
-    # comparator's offset and hysteresis are carried from the trim point.
+    # The held codes at the corner's own point and the four ends, one process
+    # each, so that each starts from its own operating point. Away from the
+    # trim point each point has its own lean dynamic set, whose short transient
+    # drives out2 across the trim point's trips, so the comparator's offset and
+    # hysteresis are carried from the trim point.
     trips = trim_values["vref"] + trim_values["comp_offset"]
-    points = [corner] + [point for point in SWEEP_ENDS if point != corner]
-    requests = [(point_label(point), point, codes, point != TRIM_POINT and blocks().Pulses(trips), found["trim"])
-                for point in dict.fromkeys([TRIM_POINT] + points)]
-    held = blocks().characterize_points(header, netlist, folder / "blocks_held", requests)
+    held = {}
+    for point in every:
+        label = point_label(point)
+        request = (label, point, codes, point != TRIM_POINT and blocks().Pulses(trips), found["trim"])
+        held.update(blocks().characterize_points(header, netlist, folder / f"blocks_{label}", [request], solved[label]))
     lines, sets = [], {}
-    for point in dict.fromkeys([TRIM_POINT] + points):
+    for point in every:
         label = point_label(point)
         dynamic = found["trim"] if point == TRIM_POINT else held[label]
         values = merged(dynamic, held[label], found["trim"],

@@ -246,6 +246,64 @@ def test_bad_requests_fail(tmp_path, requests):
         blocks.characterize_points("* header\n.temp 27\n.param vdd=1.2\n", netlist, tmp_path / "run", requests)
 
 
+OPERATING_POINT = """vdda = 1.080000000000e+00
+sum1 = 3.001200000000e-01
+out1 = 5.000100000000e-01
+sum2 = 2.998000000000e-01
+out2 = 6.000000000000e-01
+decision = 1.200000000000e-08
+xintegrator1.gain3 = 3.204100000000e-01
+vdda#branch = -4.100000000000e-05
+xintegrator1.x187.nr1#flow(b_re1) = 1.500000000000e-07
+"""
+
+
+def test_operating_point_keeps_the_nodes(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OPERATING_POINT)
+    voltages = blocks.read_operating_point(path)
+    assert voltages["xintegrator1.gain3"] == pytest.approx(0.32041)
+    assert voltages["vdda"] == pytest.approx(1.08)
+    assert not any("#" in name for name in voltages) and len(voltages) == 7
+    assert blocks.nodeset_lines({"out1": 0.50001, "xintegrator1.gain3": 0.32041}) == [
+        ".nodeset v(out1)=0.50001", ".nodeset v(xintegrator1.gain3)=0.32041"]
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("out2 = ", "out2 "),
+                                    lambda text: text.replace("6.000000000000e-01", "nan"),
+                                    lambda text: text.replace("sum1 = ", "other = "),
+                                    lambda text: ""])
+def test_garbled_operating_point_fails(tmp_path, damage):
+    path = tmp_path / "op.txt"
+    path.write_text(damage(OPERATING_POINT))
+    with pytest.raises(MeasurementError):
+        blocks.read_operating_point(path)
+
+
+@pytest.mark.parametrize("requests", [[], [("a", (27, 1.2), (32, 32)), ("a", (0, 1.08), (32, 32))],
+                                      [("two words", (27, 1.2), (32, 32))]])
+def test_bad_operating_point_requests_fail(tmp_path, requests):
+    with pytest.raises(MeasurementError):
+        blocks.operating_points("* header\n.temp 27\n.param vdd=1.2\n", tmp_path / "absent.spice", tmp_path / "run",
+                                requests)
+
+
+def test_every_reset_keeps_the_temperature():
+    control = blocks.transient_control("point", (110.0, 1.08), (32, 33), track=blocks.Pulses(0.601))
+    resets = [n for n, line in enumerate(control) if line == "reset"]
+    assert len(resets) == 2
+    assert all(control[n + 1] == "option temp=110.0" for n in resets)
+    last = blocks.transient_control("point", (110.0, 1.08), (32, 33), track=blocks.Pulses(0.601), last=True)
+    assert last.count("reset") == 1 and last[-1].startswith("wrdata")
+    assert "reset" not in blocks.transient_control("point", (27.0, 1.2), (32, 32))
+
+
+def test_bit_pulse_between_the_last_decision_and_its_reading():
+    for track in (blocks.FULL_TRACK, blocks.Pulses(0.6)):
+        track_end, _, bit_rise = blocks.transient_schedule(track)
+        assert track_end - PERIOD / 2 < bit_rise < bit_rise + blocks.BIT_PULSE < track_end < blocks.transient_stop(track)
+
+
 def test_missing_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
         blocks.read_records(tmp_path / "absent.txt", ["servo"])
@@ -351,7 +409,7 @@ def tracking_run(upward, downward, rise_delay=0.4e-9, fall_delay=0.6e-9, dac_del
                  dac_edges=(100e-12, 150e-12), track=blocks.FULL_TRACK, start=VREF + 1.4e-3):
     """out2 tracking a comparator whose decision flips up at `upward` and down at `downward`, then one bit pulse."""
     _, decay, bit_rise = blocks.transient_schedule(track)
-    stop = bit_rise + blocks.BIT_PULSE + 15e-9
+    stop = blocks.transient_stop(track)
     step = 20e-12
     time = numpy.arange(0, stop, step)
     rising = blocks.CLOCK_DELAY + PERIOD * numpy.arange(int((stop - blocks.CLOCK_DELAY) / PERIOD) + 1)
@@ -435,6 +493,14 @@ def test_pulses_give_the_delays_without_trips():
     assert values["bit_delay"] == pytest.approx(0.5e-9, abs=10e-12)
     assert values["dac1_fall_delay"] == pytest.approx(0.2e-9 + 0.4e-9 - 0.5e-9, abs=10e-12)
     assert values["dac1_rise_delay"] == pytest.approx(0.3e-9 + 0.6e-9 - 0.5e-9, abs=10e-12)
+
+
+def test_decision_that_moves_under_the_pulse_fails():
+    run, pulses = pulse_run(VREF + 1e-3)
+    _, _, bit_rise = blocks.transient_schedule(pulses)
+    run[3] = numpy.where((run[0] > bit_rise + 5e-9) & (run[0] < bit_rise + 15e-9), VDD, run[3])
+    with pytest.raises(MeasurementError, match="moved"):
+        blocks.comparator_and_dac(*run, VDD, DAC_LEVELS, pulses)
 
 
 def test_pulses_that_miss_the_trips_fail():
