@@ -247,3 +247,106 @@ model_trim took 82 CPU seconds at typical before the change above and 150 to 160
 -------------------------
 
 `design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.
+
+1.49 Lean transients at the deck's own temperature
+---------------------------------------------------
+
+In the shared held-code process of model_trim, each lean point's transient followed an alterparam and a reset, and the reset also restores the temperature of the deck's own header. The ngspice log showed "Doing analysis at TEMP = 27" for the transients of the 0 C and 110 C points at typical, so their bit delay, dac1 delays and edge time were read at the header's temperature (0 C at fast_cold). An option temp now follows every reset, and each held point has a deck of its own whose header carries its temperature. At typical without mismatch dac1's delays and edge time moved by 7 to 10 % at 110 C and 1.32 V (edge time 85.9 to 77.7 ps) and by up to 4 % at 0 C and 1.08 V, and the DAC budget term went from 0.168 to 0.198 mV (signoff sim, model_trim, integrator1 extracted, together with the changes of item 1.50).
+
+1.50 model_trim's CPU time, second round
+-----------------------------------------
+
+Item 1.47 left model_trim at 155 to 170 CPU seconds a run, against an aim of 50. Every ngspice analysis solved its operating point from the junction guesses by gmin stepping, 1.1 to 2.0 s each and 41 analyses a run. A first process now solves the loop fixture at every point of the run (mid codes, rail 0.975 V, bit 1) and prints its node voltages, and each later deck carries those of its own point as nodeset lines. Newton then converges in a few iterations, and a noise or AC analysis takes 0.13 to 0.25 s. The nodesets of 27 C and 1.2 V converged directly at 110 C and 1.32 V but not at 0 C and 1.08 V (12 against 1.7 CPU seconds for the same analyses), so each point has its own deck at about 1 s a load. An analysis far from its nodeset still steps gmin, and costs more with the nodeset than without: the trim point's static sweep at codes 63 (4.3 against 1.4 s) and its output limits with the servos off (6.4 against 3.4 s).
+
+The bit pulse of each transient now falls in the half cycle between the last decision that is read and the rising edge that reads it, where the decision is latched, and the run stops 5 ns after that edge. A check fails the run if the decision moves under the pulse. The lean transient is 430 ns long in place of 518 ns (5.2 CPU seconds at 0 C and 1.08 V), and the full track 1.805 us in place of 1.893 us (17.6 against 22.2 s). A reset is left out where a transient keeps the deck's settings or is its last analysis.
+
+Two cuts of the Icarus sweep (24.7 s) were tried on the parameter files of one typical run and not taken, because they moved single readings by more than 0.02 mV. A model step of 125/32 ns took 13.7 s and moved readings by up to 0.046 mV with the model's noise off (0.107 mV with it). Two flush words in place of three took 19.0 s and moved them by up to 0.092 mV. A Verilator build of the trim program had not finished verilating after 10 minutes and was stopped.
+
+The runs below are signoff sim of model_trim without mismatch, integrator1 extracted, before the change (the previous commit) and after it. The CPU time is /usr/bin/time's user time of the whole command, with two runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - typical, before
+     - typical, after
+     - fast_cold, before
+     - fast_cold, after
+   * - error_mv
+     - -2.310
+     - -2.234
+     - -4.614
+     - -4.599
+   * - quantization
+     - 0.177
+     - 0.192
+     - -0.281
+     - -0.281
+   * - ota1_offset
+     - -1.770
+     - -1.785
+     - -2.563
+     - -2.563
+   * - resistor_ratio
+     - -0.931
+     - -0.946
+     - -2.075
+     - -2.075
+   * - trim_switch
+     - 0.031
+     - 0.015
+     - 0.046
+     - 0.046
+   * - dac
+     - 0.168
+     - 0.198
+     - 0.107
+     - 0.122
+   * - comparator
+     - 0
+     - 0
+     - 0
+     - 0.015
+   * - leakage
+     - 0.061
+     - 0.046
+     - 0.275
+     - 0.290
+   * - vcm
+     - 0
+     - 0
+     - 0
+     - 0
+   * - loop_filter
+     - -0.031
+     - -0.046
+     - -0.031
+     - -0.015
+   * - noise
+     - 0.015
+     - 0
+     - 0.015
+     - 0.015
+   * - sum
+     - -2.280
+     - -2.326
+     - -4.507
+     - -4.446
+   * - rest
+     - -0.031
+     - 0.092
+     - -0.107
+     - -0.153
+   * - CPU seconds
+     - 170.8
+     - 112.0
+     - 161.6
+     - 103.0
+
+Each budget reading is one decimator word, so a term moves by one count (0.015 mV) when the bit pattern shifts. The DAC term moved with item 1.49, and the comparator's trips at the trim point moved by 14 uV, within the track's finest step of 0.19 mV.
+
+The aim of 50 CPU seconds is still open. At typical the decks, rerun by hand with ngspice, took 9.9 s for the operating points, 31.3 s for the trim point (17.6 s of it the comparator track) and about 7.5 s for each of the four lean points, and Icarus took 1.9, 24.7 and 3.4 s for the trim, the sweep and the budget. The comparator's offset and hysteresis away from the trim point are also still open. A full track costs about 17.6 s a point, which these times leave no room for, so they are still carried from the trim point and the comparator budget term stays zero but for one count. In the model with its noise off, a comparator offset 1 mV higher at every point moved the sweep's readings by 0.009 mV on average and 0.046 mV at most, and a hysteresis 1 mV higher by 0.007 and 0.031 mV.
+
+With mismatch the decks behave the same: two samples at slow_hot gave errors of 1.245 and 1.517 mV in 275 CPU seconds for both, side by side (signoff sim, model_trim, integrator1 extracted).
+
+model_agreement now counts 96 cycles on both sides after the same 64, so each transistor run covers 160 cycles in place of 256. At typical without mismatch the model minus the transistors was -0.00080 at 0.7 V and +0.00036 at 1.25 V, against +-0.01, and the whole bench took 591 CPU seconds (signoff sim, model_agreement, integrator1 extracted).

@@ -25,11 +25,13 @@ Chain steps. One run at codes 0 and one at 63 give the voltage across each
 stage of both chains, so each stage's resistance with its segment in and with
 its bypass switch on. A bit's step is the difference of the two.
 
-Sessions. Several points share one ngspice process: alterparam, reset and
-option temp move it from point to point, and a process keeps its mismatch
-sample across them. Each operating point costs about 800 Newton iterations of
-gmin stepping, so the bit 1 state of every pair is reached by a DC sweep of
-the bit from the bit 0 state instead of an operating point of its own.
+Sessions. Several points can share one ngspice process: alterparam, reset
+and option temp move it from point to point, and a process keeps its mismatch
+sample across them. An operating point from the junction guesses costs about
+800 Newton iterations of gmin stepping, so the bit 1 state of every pair is
+reached by a DC sweep of the bit from the bit 0 state, and a deck of one point
+can carry that point's node voltages from operating_points as nodesets, from
+which Newton converges in a few iterations.
 """
 
 import math
@@ -870,7 +872,7 @@ class Pulses(namedtuple("Pulses", "centre")):
     """A short transient: out2 driven PULSE_SWING below, above and below `centre` (V) at three decisions.
 
     It gives the bit's and the DAC's delays where the comparator's trips are
-    already known, in 4 cycles against the full track's 15."""
+    already known, in 3.4 cycles against the full track's 14.4."""
     cycles = 3
     ratio = 0.5
 
