@@ -262,7 +262,7 @@ The bit pulse of each transient now falls in the half cycle between the last dec
 
 Two cuts of the Icarus sweep (24.7 s) were tried on the parameter files of one typical run and not taken, because they moved single readings by more than 0.02 mV. A model step of 125/32 ns took 13.7 s and moved readings by up to 0.046 mV with the model's noise off (0.107 mV with it). Two flush words in place of three took 19.0 s and moved them by up to 0.092 mV. A Verilator build of the trim program had not finished verilating after 10 minutes and was stopped.
 
-The runs below are signoff sim of model_trim without mismatch, integrator1 extracted, before the change (the previous commit) and after it. The CPU time is /usr/bin/time's user time of the whole command, with two runs sharing the machine.
+The runs below are signoff sim of model_trim without mismatch, integrator1 extracted, before the change (the previous commit) and after it. The CPU time is /usr/bin/time's user time of the whole command, with two runs sharing a machine that other jobs also loaded. The two figures after the change come from two runs that gave the same readings, the second with the operating points of one supply solved after one reset.
 
 .. list-table::
    :header-rows: 1
@@ -339,9 +339,9 @@ The runs below are signoff sim of model_trim without mismatch, integrator1 extra
      - -0.153
    * - CPU seconds
      - 170.8
-     - 112.0
+     - 112.0 and 118.8
      - 161.6
-     - 103.0
+     - 103.0 and 111.8
 
 Each budget reading is one decimator word, so a term moves by one count (0.015 mV) when the bit pattern shifts. The DAC term moved with item 1.49, and the comparator's trips at the trim point moved by 14 uV, within the track's finest step of 0.19 mV.
 

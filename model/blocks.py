@@ -1167,16 +1167,26 @@ def operating_points(header_text, netlist_path, folder, requests):
     labels = [label for label, _, _ in requests]
     if len(set(labels)) != len(labels) or not all(re.fullmatch(r"\w+", str(label)) for label in labels):
         raise MeasurementError(f"point labels {labels} must be single words, each once")
-    control = []
-    for number, (label, (temp, vdd), codes) in enumerate(requests):
-        if number:
-            control += [f"alterparam vdd={vdd}", "reset", f"option temp={temp}"]
-        control += ["delete all"] + state_control(STEP_RAIL, *codes, 1, vdd) + ["op", f"print all > {label}_op.txt"]
+
+    ordered, control = points_control(requests)
     additions = DYNAMIC_ADDITIONS + transient_additions()
-    header = header_at(header_text, *requests[0][1])
+    header = header_at(header_text, *ordered[0][1])
     run_deck(folder, "points", fixture_deck(f"operating points at {len(requests)} points", header, netlist_path,
                                             additions, control), [f"{label}_" for label in labels])
     return {label: read_operating_point(folder / f"{label}_op.txt") for label in labels}
+
+
+# points of one supply in turn, so that only a new supply needs a reset
+def points_control(requests):
+    first = requests[0][1][1]
+    ordered = sorted(requests, key=lambda request: (request[1][1] != first, request[1][1]))
+    control = []
+    for number, (label, (temp, vdd), codes) in enumerate(ordered):
+        if number and vdd != ordered[number - 1][1][1]:
+            control += [f"alterparam vdd={vdd}", "reset"]
+        control += [f"option temp={temp}", "delete all"] + state_control(STEP_RAIL, *codes, 1, vdd)
+        control += ["op", f"print all > {label}_op.txt"]
+    return ordered, control
 
 
 def read_operating_point(path):

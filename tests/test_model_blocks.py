@@ -288,6 +288,19 @@ def test_bad_operating_point_requests_fail(tmp_path, requests):
                                 requests)
 
 
+def test_operating_points_reset_only_for_a_new_supply():
+    requests = [("a", (27.0, 1.2), (32, 32)), ("b", (0.0, 1.32), (32, 32)), ("c", (0.0, 1.08), (32, 32)),
+                ("d", (110.0, 1.32), (32, 32)), ("e", (110.0, 1.08), (32, 32))]
+    ordered, control = blocks.points_control(requests)
+    assert [label for label, _, _ in ordered] == ["a", "c", "e", "b", "d"]
+    assert control.count("reset") == 2
+    assert [line for line in control if line.startswith("alterparam")] == ["alterparam vdd=1.08", "alterparam vdd=1.32"]
+    for label, (temp, _), _ in ordered:
+        at = control.index(f"print all > {label}_op.txt")
+        assert control[at - 1] == "op"
+        assert [line for line in control[:at] if line.startswith("option temp")][-1] == f"option temp={temp}"
+
+
 def test_every_reset_keeps_the_temperature():
     control = blocks.transient_control("point", (110.0, 1.08), (32, 33), track=blocks.Pulses(0.601))
     resets = [n for n, line in enumerate(control) if line == "reset"]
