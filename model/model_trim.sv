@@ -5,7 +5,7 @@
 `timescale 1ns / 1fs
 
 module model_trim #(
-    parameter int BITS = 6
+    parameter int BITS = 7
 );
 
     // ------------------------------------------------------------------------------

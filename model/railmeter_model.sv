@@ -5,7 +5,7 @@
 `timescale 1ns / 1fs
 
 module railmeter_model #(
-    parameter int BITS = 6
+    parameter int BITS = 7
 ) (
     input  logic            clk,
     input  real             rail,

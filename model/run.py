@@ -96,26 +96,13 @@ def point_label(point):
 # ------------------------------------------------------------------------------
 
 def trim_design(bits):
-    """Designed chains of trim words of `bits` bits, for the trim law.
-
-    The seven-bit chains are those of measure.trim_design. A six-bit netlist keeps
-    its own chains (192 Ohm gain LSB, 123 Ohm offset LSB, mid code 32), the figures
-    of measure.trim_drift."""
-    from measure import trim_design as seven
-    from measure import trim_drift as six
-    if bits == seven.BITS:
-        values = {"rin_zero": seven.RIN_ZERO, "roff_zero": seven.ROFF_ZERO, "rdac1": seven.RDAC1, "vcm": seven.VCM,
-                  "density_offset": seven.DENSITY_OFFSET, "low_rail": seven.LOW_RAIL, "high_rail": seven.HIGH_RAIL,
-                  "centre_rail": seven.CENTRE_RAIL, "gain_bits": seven.GAIN_BIT, "offset_bits": seven.OFFSET_BIT}
-    elif bits == 6:
-        middle = 2 ** (bits - 1)
-        values = {"rin_zero": six.RIN_MID - middle * six.GAIN_LSB, "roff_zero": six.ROFF_MID - middle * six.OFFSET_LSB,
-                  "rdac1": six.RDAC1, "vcm": six.PIVOT, "density_offset": DENSITY_OFFSET, "low_rail": six.LOW_RAIL,
-                  "high_rail": six.HIGH_RAIL, "centre_rail": (six.LOW_RAIL + six.HIGH_RAIL) / 2,
-                  "gain_bits": tuple(six.GAIN_LSB * 2 ** bit for bit in range(bits)),
-                  "offset_bits": tuple(six.OFFSET_LSB * 2 ** bit for bit in range(bits))}
-    else:
+    """Designed chains of trim words of `bits` bits, for the trim law, from measure.trim_design."""
+    from measure import trim_design as design
+    if bits != design.BITS:
         raise MeasurementError(f"no designed trim chains for {bits}-bit trim words")
+    values = {"rin_zero": design.RIN_ZERO, "roff_zero": design.ROFF_ZERO, "rdac1": design.RDAC1, "vcm": design.VCM,
+              "density_offset": design.DENSITY_OFFSET, "low_rail": design.LOW_RAIL, "high_rail": design.HIGH_RAIL,
+              "centre_rail": design.CENTRE_RAIL, "gain_bits": design.GAIN_BIT, "offset_bits": design.OFFSET_BIT}
     if len(values["gain_bits"]) != bits or len(values["offset_bits"]) != bits:
         raise MeasurementError(f"the designed chains do not have {bits} bits")
     return values

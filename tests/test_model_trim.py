@@ -16,7 +16,7 @@ CASES = [(0.25, 0.80), (0.2541, 0.8093), (0.2432, 0.7921), (0.2617, 0.7803), (0.
          (0.1, 0.2), (0.2493, 0.7984)]
 
 
-@pytest.fixture(scope="module", params=[6, trim_design.BITS])
+@pytest.fixture(scope="module", params=[trim_design.BITS])
 def program(request, tmp_path_factory):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
@@ -49,7 +49,7 @@ def test_codes_match_the_python_law(program, low, high):
 
 # The designed network's own densities need no trim. A slope that is steeper
 # about vcm needs more Rin, and a density that reads high needs less Roff.
-@pytest.mark.parametrize("bits", [6, trim_design.BITS])
+@pytest.mark.parametrize("bits", [trim_design.BITS])
 @pytest.mark.parametrize("slope, offset", [(1.004, 0.003), (0.996, -0.003)])
 def test_codes_move_the_right_way(bits, slope, offset):
     design = run.trim_design(bits)
@@ -61,16 +61,10 @@ def test_codes_move_the_right_way(bits, slope, offset):
     assert (offset_code < middle) == (offset > 0) and offset_code != middle
 
 
-def test_six_bit_chains_keep_their_lsb():
-    design = run.trim_design(6)
-    assert design["gain_bits"][0] == 192.0 and design["offset_bits"][0] == 123.0
-    assert design["rin_zero"] + design["gain_bits"][5] == pytest.approx(121e3)
-    assert design["roff_zero"] + design["offset_bits"][5] == pytest.approx(55.8e3)
-
-
 def test_no_chains_for_other_widths():
-    with pytest.raises(MeasurementError):
-        run.trim_design(5)
+    for bits in (5, 6, 8):
+        with pytest.raises(MeasurementError):
+            run.trim_design(bits)
 
 
 def test_falling_density_stops_the_program(program):
@@ -89,7 +83,7 @@ def test_bad_design_file_stops_the_program(program, tmp_path, damage):
     elif damage == "width":
         lines = [f"bits {bits + 1}" if line.startswith("bits") else line for line in lines]
     else:
-        lines = [line.replace("72600.0", "72x600") for line in lines]
+        lines = [line.replace(".", "x", 1) if line.startswith("rdac1") else line for line in lines]
     broken = tmp_path / "broken.params"
     broken.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["vvp", "-n", str(binary), "+phase=codes", f"+design={broken}", "+low=0.25", "+high=0.8"],

@@ -15,7 +15,7 @@ module model_balance;
     logic       bitstream;
     real        out1, out2;
 
-    railmeter_model model (
+    railmeter_model #(.BITS(6)) model (
         .clk         (clk),
         .rail        (rail),
         .trim_gain   (trim_gain),
