@@ -138,3 +138,105 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - Minor
      - The conversion bench prints the charge-balance density beside the plain count, so the window's share is told from the static one.
      - ``conversion_corners`` with ``balance_density_error`` printed beside it. With the fix of item 2.4 the density error at fast_cold is 0.0000 and -0.0005 at 0.7 and 1.25 V.
+
+==============================
+3 Third round: the built design
+==============================
+
+The whole built design was read and run at points that no bench reached then: the static trim drift at the ff process when hot, trim_range over supply and temperature at each process, operating-point margins at the slow corners, .noise of integrator1 with its network, overload from both ends and a clock stop, 45 and 55 % clock duty at fast_cold, and the decimator against an independently written sinc3 reference (0 mismatches on random, constant, alternating and transistor streams). The table below keeps the findings in the order of that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Trimmed at 27 C and 1.2 V, the circuit without mismatch read -4.41 mV at the ff process, 110 C and 1.32 V (trim_drift with integrator1 extracted), and the model -4.64 mV. The drift was one-sided at every process, and OTA1's input error moved from 0.42 to 0.99 mV at ff. The static row was judged only at each corner's own point.
+     - Serious
+     - OTA1's mirror node no longer sets MN3's drain: a second cascode MN5 under x holds it at the fold level, and the fold devices have 50 mV of margin (design failures 1.33 and 1.34). The trim chains' segments are rppd at the main units' length, widened for their share of a unit, and every OFF switch sits below its source (1.39, 1.40). static_error_after_trim is printed and judged at each corner's own point and at the four ends of supply and temperature, and the crossed corner ff, 1.32 V, 110 C was added.
+     - ``static_error_after_trim`` (bench ``trim_drift``) at every corner and its four ends, ``accuracy_after_trim`` on the model, and the crossed corner ``ff_hot_high_supply``.
+   * - 22
+     - At slow_hot OTA1's fold sinks sat 8 and 13 mV above their saturation voltage, the bias leaf's cascode XM4 was in triode (vds 0.136 V against 0.203 V), and MPG was in triode at both slow corners, so gate_level followed vdda at the ss process.
+     - Serious
+     - MN1, MN2, MNB, MNS, MP5 and MP6 were widened and RBN and RBP set again (design failure 1.34). A static bench reads every analog MOS of OTA1, OTA2 and the bias leaf by its nets and prints each leaf's smallest margin above vdsat. The gate-level source MPG and the bias leaf's cascode XM4 are treated in design failures 1.35, 1.36 and 1.55 to 1.60.
+     - The rows ``ota1_saturation``, ``ota2_saturation`` and ``bias_saturation`` (bench ``saturation``, at least 50 mV) at every corner.
+   * - 23
+     - model_trim evaluated its 110 C points at fast_cold with the dynamic parameters of 0 C and 1.32 V, and slow_hot trimmed at 27 C with 110 C delays. The estimated effect was 0.3 to 0.5 mV at mid-scale.
+     - Serious
+     - model_trim reads the dynamic set at every point it evaluates: the full set at the trim point, and at the corner's own point and the four ends the AC parameters, the in-band noise and a short transient for the bit and dac1 delays and the edge time (design failures 1.45 and 1.49). The comparator's offset and hysteresis are still carried from the trim point (1.50).
+     - model_trim's parameter files, each line naming the point it comes from, and its printed parameters at each point.
+   * - 24
+     - The model's noise was white, sized at 31.25 kHz (155 nV/rtHz rail-referred at typical), while .noise gave 297 nV/rtHz at 1 kHz and 740 at 122 Hz. The in-band total was 30.1 uV against 26.9 uV for the white estimate, and OTA1's flicker was 60 % of the output noise at 1 kHz. The rppd noise check passed on the vcm divider alone.
+     - Moderate
+     - The model's white noise is sized to give the same power in 610 Hz to 31.25 kHz as the integrated input noise from .noise, so flicker is counted, and the rppd noise check looks at integrator1's resistors alone. The noise remains an estimate from .noise.
+     - ``sndr`` and ``sndr_stretch`` (bench ``model_spectrum``) at every corner.
+   * - 25
+     - Internal wire loads were estimated only on a few nets of the comparator, the feedback DAC and the bias leaf, and the dac1 predriver skew that sets the slow-corner SNDR was tuned on those estimates.
+     - Moderate
+     - Comes with the drawing of those leaves, which replaces the estimates with extracted loads. Not taken in this revision.
+     - ``model_spectrum`` at the slow corners once the comparator and the DAC are drawn. Open.
+   * - 26
+     - Recovery from an overload or a clock stop was not stated. With the rail at 0 V or 1.45 V for 64 cycles, or the clock low for 5 us, then 1.0 V, no state latched, out1 and out2 were back in range after 15 to 41 cycles and the density after 55 to 77, and the third decimated word after the event was off by up to 131 mV.
+     - Moderate
+     - The datasheet states the recovery (section 3). ``make recovery`` repeats the overload at 1.45 V on the mended circuit and reports each decimated word after it. The flag on the decimator's output comes with the modes of later work.
+     - ``make recovery`` (recorded in the datasheet). The decimator's flag and its bench are open.
+   * - 27
+     - The covering run of the duty-cycle item was made on the first cut at typical. At fast_cold and 1.25 V, 45 and 55 % duty gave a density error of -0.00052 and out2 up to 0.773 V.
+     - Minor
+     - ``make duty`` runs fast_cold at 1.25 V with 45 and 55 % duty.
+     - ``make duty``, recorded in the README.
+   * - 28
+     - The README's source column said "transistors" for both schematic and extracted figures.
+     - Minor
+     - Every figure names model, schematic or extracted, and the run that made it.
+     - The README's results tables and the datasheet, read against the CI run.
+   * - 29
+     - The landed CI took 49.7 minutes and about 340 CPU minutes on 8 cores, about 170 minutes on 2 cores against CI's limit of 120.
+     - Serious
+     - The whole-circuit transients solve with KLU at reltol 2e-4 (design failure 1.61), the swing rows take both ends in one transient (1.62), model_agreement counts 96 cycles, and model_trim starts each analysis from its own operating point (1.49). CI prints the CPU minutes of each bench.
+     - The CPU table printed by ``.ci/run``, given in the README with the CI time.
+
+========================================
+4 Fourth round: the revised error budget
+========================================
+
+The revised budget after trim went to a reviewer who had only the specification and the plan and worked by hand calculation. Each finding below was taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - With six-bit words a two-point trim leaves half an offset step plus half a gain step times 0.375 V, 1.02 mV with uniform steps and 1.16 mV with the real ones, because the offset step runs from 1.66 to 1.26 mV over the chain. Codes computed with one nominal LSB land 2.9 mV off for a sample that needs 29 offset codes.
+     - Serious
+     - Seven-bit words, uniform steps held by widened unit-length segments and equal switches in both branches of each bit, and codes computed by the charge-balance law from each bit's designed resistance (``measure/trim_design.py``, model_trim and trim_drift alike).
+     - The rows ``gain_step_error`` and ``offset_step_error`` (bench ``trim_steps``, within 0.1 LSB) and the quantization term that model_trim prints.
+   * - 31
+     - The budget lines were nominal while the row holds the worst of 30 samples. With OTA1's offset sigma at 0.35 mV the worst of 30 is about 0.8 mV, and its part that follows absolute temperature adds 0.54 mV at the rail at 110 C.
+     - Serious
+     - Every line is the worst of 30 at each process, and OTA1's drift is split into 0.08 mV systematic and 0.065 mV random at its input.
+     - model_trim prints each budget term at each corner and sample, so the row over 30 samples gives the worst of 30 of each term.
+   * - 32
+     - A gain chain drifting by the allowed 40 Ohm moved the error by 0.33 mV at 1.3 V, and a tapped string's 63 OFF switches at 0.02 % of current each would shorten it by about 77 Ohm.
+     - Moderate
+     - The chains' drift is measured at the ends of supply and temperature: summed ON-resistance drift, the current leaving the network at sum1, and the change that OFF current makes in each chain.
+     - Bench ``trim_chains`` at every corner, and ``static_error_after_trim`` at the four ends.
+   * - 33
+     - At 1.3 to 1.6 CPU seconds a cycle the transistor transients alone took 171 to 210 CPU minutes and the 90 model runs 90 to 108 more, against 200.
+     - Serious
+     - As item 29.
+     - As item 29.
+   * - 34
+     - Chain segments built from whole main units would need several hundred units for two seven-bit chains against the main network's 39.
+     - Moderate
+     - Segments keep the main units' length with their width scaled, bits 0 to 2 as strips of bit 3's width in parallel, and the residual coefficient against the main units is printed. The array's area was estimated before drawing and the larger drawn core is recorded (design failure 1.51).
+     - Bench ``trim_chains`` (coefficients at 0 and 110 C) and the core area that ``signoff/integrator1.toml`` prints.
