@@ -2,9 +2,9 @@
 .. design_review.rst    Findings of the plan review and their cover
 .. ------------------------------------------------------------------------------
 
-=========================
+========================
 1 Design review findings
-=========================
+========================
 
 The plan was reviewed before circuit work by reviewers who saw only the specification and the plan. They worked concrete cases through it by hand and with small behavioural loop models, and reported faults that they could show. A second reading of the plan added one case (item 14). The table below gives each failing case, its severity, the fix taken into the design and the run that covers it. Figures named in the table come from the clean-clone CI run that the README's results table gives.
 
@@ -88,9 +88,9 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - Rbal (50 kOhm rppd from vref to out1) supplies the 2 uA, so OTA1 carries no DC load. trim_range runs with integrator2 and Rbal connected. In the loop fixture (rail at 1.3 V, gain code 0), OTA1's input error measured -2.15 mV at typical and -2.46 mV at slow_hot with Rbal taken out, 1.5 mV of drift at the rail, and 0.15 and 0.12 mV with it.
      - The row ``ota1_dc_load`` (bench ``trim_range``) at every corner. The model's offset parameters will come from the same configuration.
 
-=================================================
+==================================================
 2 Second round: the first cut and the revised loop
-=================================================
+==================================================
 
 The first transistor circuit was read and run at its corners and at the ends of the rail range, and the revision of the loop went to a reviewer who saw only the specification and the plan. The table below keeps the findings in the order of that round, with the fix taken and the run that covers each.
 
@@ -139,9 +139,9 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - The conversion bench prints the charge-balance density beside the plain count, so the window's share is told from the static one.
      - ``conversion_corners`` with ``balance_density_error`` printed beside it. With the fix of item 2.4 the density error at fast_cold is 0.0000 and -0.0005 at 0.7 and 1.25 V.
 
-==============================
+===============================
 3 Third round: the built design
-==============================
+===============================
 
 The whole built design was read and run at points that no bench reached then: the static trim drift at the ff process when hot, trim_range over supply and temperature at each process, operating-point margins at the slow corners, .noise of integrator1 with its network, overload from both ends and a clock stop, 45 and 55 % clock duty at fast_cold, and the decimator against an independently written sinc3 reference (0 mismatches on random, constant, alternating and transistor streams). The table below keeps the findings in the order of that round.
 
