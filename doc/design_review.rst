@@ -127,7 +127,7 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - Over 96 cycles one count is 0.0104 of density, a rising-edge read of out1 leaves half a DAC pulse in flight at each end, and converting with the nominal tau1 misreads out1's change.
      - Serious
      - The charge-balance density reads out1 at the falling edges and converts its change with the slope step fitted in the same run, against each pulse's bit and the two before it, because OTA1's lag carries part of each pulse into the next cycles.
-     - The tests of ``measure/bitstream.py`` (known answer, lag, factor of 2 in tau1, inverted out1, alternating bits, missing column), and ``balance_density_error`` printed by ``conversion`` and ``swing``. ``model_agreement`` applies the same estimator to the model's out1 and bits and to a transistor run of 32 + 32 + 192 cycles at 0.7 and 1.25 V at every corner (CI: within -0.00045 to 0.00053 against +-0.01).
+     - The tests of ``measure/bitstream.py`` (known answer, lag, factor of 2 in tau1, inverted out1, alternating bits, missing column), and ``balance_density_error`` printed by ``conversion`` and ``swing``. ``model_agreement`` applies the same estimator to the model's out1 and bits and to a transistor run of 32 + 32 + 96 cycles at 0.7 and 1.25 V at every corner. The window was 192 cycles until CI's time was cut. Over 96-cycle windows of 384-cycle conversion runs at typical the charge-balance density lay within -0.00044 to +0.00055 of the whole window's, against +-0.01.
    * - 2.6
      - Raising C2 to take the scale would take OTA2's margin from 65 to about 53 degrees.
      - Minor
