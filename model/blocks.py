@@ -282,20 +282,20 @@ class Circuit:
         ports2, elements2 = read_subcircuit(netlist_text, "integrator2")
         self.bits = trim_width(ports1)
         nodes1 = {node for element in elements1 for node in element.nodes}
-        for node in [f"gain{n}" for n in range(1, self.bits + 1)] + [f"offset{n}" for n in range(1, self.bits + 1)]:
+        inner = [f"gain{n}" for n in range(1, self.bits + 1)] + [f"offset{n}" for n in range(self.bits)]
+        for node in inner:
             if node not in nodes1 or node in ports1:
                 raise MeasurementError(f"integrator1 has no inner node {node}")
 
-        # offset chain's first element, the one at sum1 not on Rdac1
-        dac_path = resistor_path(ports1, elements1, "dac1", "sum1")
-        at_sum1 = [element for element in elements1 if element.resistor and "sum1" in element.nodes[:2]
-                   and element not in dac_path[-1]]
-        if len(at_sum1) != 1:
-            raise MeasurementError(f"found {len(at_sum1)} rppd elements from sum1 into the offset chain")
-        self.roff_entry = at_sum1[0]
-        self.roff_node = [node for node in self.roff_entry.nodes[:2] if node != "sum1"][0]
+        # The offset chain runs from sum1 down to offset0, where the fixed part
+        # of Roff takes the whole chain current through one rppd element.
+        at_bottom = [element for element in elements1 if element.resistor and "offset0" in element.nodes[:2]]
+        if len(at_bottom) != 1:
+            raise MeasurementError(f"found {len(at_bottom)} rppd elements from offset0 into the fixed part of Roff")
+        self.roff_entry = at_bottom[0]
+        self.roff_node = [node for node in self.roff_entry.nodes[:2] if node != "offset0"][0]
         if self.roff_node in ports1:
-            raise MeasurementError("the offset chain's first element ends on a pin")
+            raise MeasurementError("the fixed part of Roff starts on a pin")
 
         self.resistors = {
             "rz":   ("xintegrator1", resistor_path(ports1, elements1, "c1_bottom", "out1")),
@@ -316,7 +316,7 @@ class Circuit:
         values = {
             "servo":        "limit * tanh(gm * v(filtered1) / limit)",
             "rail_current": "-i(vrail_source)",
-            "roff_current": f"(v(sum1) - v(xintegrator1.{self.roff_node})) / "
+            "roff_current": f"(v(xintegrator1.offset0) - v(xintegrator1.{self.roff_node})) / "
                             f"{resistance_query('xintegrator1', self.roff_entry)}",
             "sum1":         "v(sum1)",
             "vcm":          "v(vcm)",
@@ -328,8 +328,8 @@ class Circuit:
             "out2":         "v(out2)",
             "gate_current": "i(vjoin1)",
         }
-        for n in range(1, self.bits + 1):
-            values[f"gain_node{n}"] = f"v(xintegrator1.gain{n})"
+        for n in range(self.bits):
+            values[f"gain_node{n + 1}"] = f"v(xintegrator1.gain{n + 1})"
             values[f"offset_node{n}"] = f"v(xintegrator1.offset{n})"
         return values
 
@@ -472,7 +472,7 @@ def stage_resistances(state, chain, bits):
         nodes = [state["sum1"]] + [state[f"gain_node{n}"] for n in range(1, bits + 1)]
         current = state["rail_current"]
     else:
-        nodes = [0.0] + [state[f"offset_node{n}"] for n in range(1, bits + 1)]
+        nodes = [state[f"offset_node{n}"] for n in range(bits)] + [state["sum1"]]
         current = state["roff_current"]
     if not current > 0:
         raise MeasurementError(f"no current through the {chain} chain")

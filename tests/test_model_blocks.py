@@ -47,9 +47,9 @@ def ideal_state(rail, gain, offset, bit, scale=1.0, leak=LEAK):
     state = {"servo": servo, "rail_current": (rail - sum1) / rin, "roff_current": sum1 / roff, "sum1": sum1,
              "vcm": VCM, "out1": out1, "dac1": dac, "dac2": VREF * bit, "vref": VREF - 1e-4,
              "sum2": VCM - 0.3e-3, "out2": 0.6, "gate_current": 1e-10}
-    for k in range(1, 7):
-        state[f"gain_node{k}"] = sum1 + state["rail_current"] * sum(gain_stages[:k])
-        state[f"offset_node{k}"] = state["roff_current"] * sum(offset_stages[:k])
+    for k in range(6):
+        state[f"gain_node{k + 1}"] = sum1 + state["rail_current"] * sum(gain_stages[:k + 1])
+        state[f"offset_node{k}"] = sum1 - state["roff_current"] * sum(offset_stages[k:])
     return state
 
 
@@ -142,6 +142,7 @@ def leaves():
 def test_elements_found_by_their_nodes():
     circuit = blocks.Circuit(leaves())
     assert circuit.roff_entry.name == "xro1" and circuit.roff_node == "roff_1"
+    assert circuit.state_values()["offset_node0"] == "v(xintegrator1.offset0)"
     names = {name: [[element.name for element in group] for group in path] for name, (_, path) in circuit.resistors.items()}
     assert names == {"rz": [["xrz"]], "rbal": [["xrb1"], ["xrb2"]], "r2": [["xr2a"], ["xr2b", "xr2c"]],
                      "r2g": [["xr2ga"], ["xr2gb"]], "rd": [["xrd"]]}

@@ -17,15 +17,15 @@ XMG0 gain1 trim_gain0 sum1 vssa sg13_lv_nmos w=24u l=0.13u ng=1 m=1
 * DAC resistor and offset chain
 XRD1 dac1 rdac_1 vssa rppd w=1u l=23.3u m=1 b=0
 XRD2 rdac_1 sum1 vssa rppd w=1u l=23.3u m=1 b=0
-XRO1 sum1 roff_1 vssa rppd w=1u l=23.3u m=1 b=0
-XRO2 roff_1 offset6 vssa rppd w=1u l=23.3u m=1 b=0
-XRO3 roff_1 offset6 vssa rppd w=1u l=23.3u m=1 b=0
-XMO5 offset6 trim_offset5 offset5 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO5 sum1 trim_offset5 offset5 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMO4 offset5 trim_offset4 offset4 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMO3 offset4 trim_offset3 offset3 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMO2 offset3 trim_offset2 offset2 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 XMO1 offset2 trim_offset1 offset1 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-XMO0 offset1 trim_offset0 vssa vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XMO0 offset1 trim_offset0 offset0 vssa sg13_lv_nmos w=16u l=0.13u ng=1 m=1
+XRO1 offset0 roff_1 vssa rppd w=1u l=23.3u m=1 b=0
+XRO2 roff_1 vssa vssa rppd w=1u l=23.3u m=1 b=0
+XRO3 roff_1 vssa vssa rppd w=1u l=23.3u m=1 b=0
 * integrating capacitor, its series resistor, Rbal and the gate level
 XC1A sum1 c1_bottom cap_cmim w=47.85u l=47.85u m=1
 XC1B c1_bottom sum1 cap_cmim w=47.85u l=47.85u m=1
