@@ -276,7 +276,7 @@ ngspice has no periodic noise analysis, so the model's noise is drawn from a see
      - 55 deg
    * - OTA1 phase margin, integrator1 alone (signoff/integrator1.toml, extracted)
      - 67.5 deg
-     - 69.5 deg
+     - 69.6 deg
      - 65.4 deg
      - 68.0 deg
      - 55 deg

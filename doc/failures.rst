@@ -411,4 +411,9 @@ model_agreement now counts 96 cycles on both sides after the same 64, so each tr
 1.51 integrator1's core area with the seven-bit chains (open)
 --------------------------------------------------------------
 
-The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.9 um (58,173 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 196 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
+The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.6 um (58,110 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 195 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
+
+1.52 Resistor widths of an odd number of grid steps drawn one step wide
+------------------------------------------------------------------------
+
+The first extraction of the seven-bit chains gave offset_step_error_lsb = 0.185 at the carry from code 63 to 64 (trim_steps at typical, integrator1 extracted), against 0.029 on the schematic and a limit of 0.1. The kit's Magic generator draws an rppd body about its centre and puts each half on the 5 nm grid, so a width of an odd number of grid steps came out one step wider: 1.51 um for offset bit 6 in place of 1.505 um, and 3.03, 4.04 and 8.09 um in place of 3.025, 4.035 and 8.085 um. Bit 6 was then 0.33 % low, about 0.21 LSB of the offset chain. LVS passed, because it allows 1 % on a size. Such a resistor is now generated one step narrower or shorter, and the right or upper half of its cell is stretched by one step, so the extraction gives the schematic's widths exactly. Rbal is drawn as ten pieces of 19.3 um in place of eight of 24.125 um, whose length the extraction printed as 24.12 um.

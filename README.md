@@ -66,7 +66,7 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 | Delay to out1's slope change, beyond the ideal (integrator_delay) | transistors | +-0.1 Ts | 0.019 Ts | 0.067 Ts | -0.014 Ts | 0.018 Ts |
 | Delay to half of out2's step (integrator_delay) | transistors | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.062 Ts |
 | OTA1 phase margin, crossover (stability_integrator1) | transistors | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
-| OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | extracted | 55 degrees | 67.5, 6.8 MHz | 69.5, 5.4 MHz | 65.4, 7.4 MHz | 68.0, 7.3 MHz |
+| OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | extracted | 55 degrees | 67.5, 6.8 MHz | 69.6, 5.4 MHz | 65.4, 7.4 MHz | 68.0, 7.3 MHz |
 | OTA2 phase margin, crossover (stability_integrator2) | transistors | 55 degrees | 82.6, 26 MHz | 82.7, 20 MHz | 87.1, 27 MHz | 80.0, 31 MHz |
 | Direct-path step missing at the decision (settling_integrator2) | transistors | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
 | Rail current at 1.3 V, gain code 000000 (rail_load) | transistors | 10 uA, stretch | 8.68 uA | 7.77 uA | 7.93 uA | 9.67 uA |
@@ -78,7 +78,7 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 | SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 74.9 dB | 68.7 dB | 68.8 dB | 75.5 dB |
 | 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.7 dB | 74.8 dB | 77.4 dB | 79.6 dB |
 | Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and transistors | +-0.01 | -0.00045 | 0.00003 | 0.00053 | 0.00012 |
-| integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 58,173 um2 (203.4 x 285.9 um) | | | |
+| integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 58,110 um2 (203.4 x 285.6 um) | | | |
 
 The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge. The error after trim is the model's, with the two trim words found by the test program from readings of the decimator's code at 0.7 and 1.25 V at 27 C and 1.2 V, and then held over 15 rail levels at the corner's own point and at the four ends of supply and temperature. slow_cold has no row of its own there, because the row takes one corner for each process.
 
@@ -126,7 +126,7 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | comparator bias | a bias current from the bias leaf | none | the StrongARM latch and its logic draw no static current |
 | vref load | 11 uA | about 9 uA | Rbal adds 2 uA and RGL returns 2.4 to 2.9 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations) |
 | OTA2 current | 150 uA budget | 90 uA | enough for 79 to 87 degrees and settling within 2 % |
-| integrator1 core | 180 x 150 um | 203.4 x 285.9 um | OTA1's fold sinks at 396/12 um, the chains' unit-length segments in two rows of their own and the wiring channels beside the trim drivers, design failure 1.51 |
+| integrator1 core | 180 x 150 um | 203.4 x 285.6 um | OTA1's fold sinks at 396/12 um, the chains' unit-length segments in two rows of their own and the wiring channels beside the trim drivers, design failure 1.51 |
 | Trim words | 6 bits each | 7 bits each, mid code 1000000 | half-step quantization of 1.0 mV with 6 bits, design review item 30 |
 | Trim segments | short rppd units of 2.72 and 1.66 um | rppd at the main units' 23.3 um, widened for each bit's share of a unit | the short units' heads held their rise from 27 to 110 C to 0.21 % against 1.56 % (design failure 1.29) |
 | Offset chain place | between Roff and vssa, gates from vdda | between sum1 and Roff, gates from gate_level | its OFF switches leaked 0.2 uA per 100 um at ff and 110 C with no negative gate drive (design failure 1.39) |
