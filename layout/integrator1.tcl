@@ -196,7 +196,7 @@ proc place_item {item x y} {
 }
 
 # The kit's resistor generator draws the body about its centre, so a width
-# or length of an odd number of grid steps came out one step larger. Such a
+# or length of an odd number of grid steps comes out one step larger. Such a
 # resistor is generated one step smaller, and the right or upper half of its
 # cell is then stretched by one step.
 set stretched {}
