@@ -294,3 +294,44 @@ model_trim took 82 CPU seconds at typical before the change above and 150 to 160
 -------------------------
 
 `design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.
+
+1.55 Gate level above what a source from vdda can hold (open)
+--------------------------------------------------------------
+
+A PMOS source needs 0.15 to 0.18 V across it at 110 C even in weak inversion, so gate_level can sit no higher than about 0.85 V at 1.08 V and 110 C if MPG is to keep 50 mV of margin. With RGL split into rppd (84.5 x 0.5 um) and rhigh (13 x 0.5 um), so that the level falls with temperature as the switches' threshold does, operating points of the schematic netlists on a lean fixture (integrator1 and bias, sum1 held at 0.3 V, out1 at 0.5 V) gave 0.833 V at tt, 0.870 V at ss with wcs passives and 0.794 V at ff with bcs passives, at 27 C and 1.2 V. The level fell by 28 to 34 mV from 0 to 110 C and MPG kept at least 0.206 V across it at 1.08 V. It still rose by 3 to 9 mV from 1.08 to 1.32 V, and at about 0.53 V of gate drive that moved the gain chain's summed ON resistance by about 14 Ohm (tt, 0 C, 250 um switches). MPG's output resistance or the bias current's own supply dependence has to be taken out as well. The lower level was not committed, because of item 1.56.
+
+1.56 Carry step error grows as the gate drive falls (open)
+-----------------------------------------------------------
+
+Each ON switch's resistance rises with its source voltage, which is the chain current times the resistance below it. To first order this adds seg_j I (s_j+1 + ... + s_6) to bit j, where s_k is the slope of switch k against its source voltage and I the sum of the two rail levels' chain currents, because the bench reads Rin as a chord between 0.7 and 1.25 V. The chain therefore stays linear in its bits, the switch of bit 0 does not enter at all, and the switch of bit 6 counts against 63 LSB. Single-bit weights reproduce the full sweep of run steps_before (typical, schematic) within 0.022 LSB for the gain chain and 0.075 LSB for the offset chain. On the lean fixture of item 1.55 the step from code 63 to 64 reads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate level
+     - Gain switches, bits 6 to 0 (um)
+     - tt
+     - ss
+     - ff
+   * - 0.976 V (present)
+     - 100 each
+     - -0.235
+     -
+     -
+   * - 0.83 V (item 1.55)
+     - 250 each
+     - -0.644
+     - -0.789
+     - -0.534
+   * - 0.83 V (item 1.55)
+     - 800, 560, 400, 260, 170, 100, 100
+     - -0.279
+     - -0.341
+     - -0.226
+
+The last row sizes each switch in proportion to the square root of the LSBs below it, which gives the least error for a total width, and the offset switches were twice as wide. Its spread over the processes is about 0.06 LSB, so segments set to the weights that the typical corner reads (bit 6 short by 0.05 to 0.07 LSB, bits 0 to 5 each long by 0.01 to 0.05 LSB) would bring every corner within 0.1 LSB. Bit 6 would then need its length changed by about 0.02 um, because its width is below the 0.005 um grid's resolution. These switches hold about 3.4 times the gate width of the present ones. Neither the segments nor the switches were changed.
+
+1.57 trim_steps CPU time (open)
+--------------------------------
+
+trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
