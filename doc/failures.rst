@@ -321,6 +321,16 @@ Two cuts of the Icarus sweep (24.7 s) were tried on the parameter files of one t
 
 The runs below are signoff sim of model_trim without mismatch, integrator1 extracted, before the change (the previous commit) and after it. The CPU time is /usr/bin/time's user time of the whole command, with two runs sharing a machine that other jobs also loaded. The two figures after the change come from two runs that gave the same readings, the second with the operating points of one supply solved after one reset.
 
+1.55 Gate level above what a source from vdda can hold (open)
+--------------------------------------------------------------
+
+A PMOS source needs 0.15 to 0.18 V across it at 110 C even in weak inversion, so gate_level can sit no higher than about 0.85 V at 1.08 V and 110 C if MPG is to keep 50 mV of margin. With RGL split into rppd (84.5 x 0.5 um) and rhigh (13 x 0.5 um), so that the level falls with temperature as the switches' threshold does, operating points of the schematic netlists on a lean fixture (integrator1 and bias, sum1 held at 0.3 V, out1 at 0.5 V) gave 0.833 V at tt, 0.870 V at ss with wcs passives and 0.794 V at ff with bcs passives, at 27 C and 1.2 V. The level fell by 28 to 34 mV from 0 to 110 C and MPG kept at least 0.206 V across it at 1.08 V. It still rose by 3 to 9 mV from 1.08 to 1.32 V, and at about 0.53 V of gate drive that moved the gain chain's summed ON resistance by about 14 Ohm (tt, 0 C, 250 um switches). MPG's output resistance or the bias current's own supply dependence has to be taken out as well. The lower level was not committed, because of item 1.56.
+
+1.56 Carry step error grows as the gate drive falls (open)
+-----------------------------------------------------------
+
+Each ON switch's resistance rises with its source voltage, which is the chain current times the resistance below it. To first order this adds seg_j I (s_j+1 + ... + s_6) to bit j, where s_k is the slope of switch k against its source voltage and I the sum of the two rail levels' chain currents, because the bench reads Rin as a chord between 0.7 and 1.25 V. The chain therefore stays linear in its bits, the switch of bit 0 does not enter at all, and the switch of bit 6 counts against 63 LSB. Single-bit weights reproduce the full sweep of run steps_before (typical, schematic) within 0.022 LSB for the gain chain and 0.075 LSB for the offset chain. On the lean fixture of item 1.55 the step from code 63 to 64 reads as follows.
+
 .. list-table::
    :header-rows: 1
 
@@ -412,3 +422,31 @@ model_agreement now counts 96 cycles on both sides after the same 64, so each tr
 -----------------------------------------------------
 
 The block simulations read Roff from the current that enters the offset chain at sum1. With the chain between sum1 and the fixed part of Roff, that current passes through a switch at every code, so it is now read where the chain ends, through ROFF11. The ON switches' gate current enters the chain's nodes and splits between sum1 and Roff in a way that depends on the codes, and leak1, fitted at the trim codes, cannot follow it. The static check of the parameters against the fixture then missed by 1.37e-4 of density at fast_cold, codes 127 and 127 (0.14 mV at the rail), against its limit of 1e-4, and the run stopped. The limit is now 2e-4, and the miss is part of the model's error. With it, model_trim without mismatch on the schematics gave -0.59 mV at typical and +0.94 mV at fast_cold (runs mt_tt and mt_fc), against -2.23 and -4.60 mV for the drawn circuit before the seven-bit chains.
+
+   * - Gate level
+     - Gain switches, bits 6 to 0 (um)
+     - tt
+     - ss
+     - ff
+   * - 0.976 V (present)
+     - 100 each
+     - -0.235
+     -
+     -
+   * - 0.83 V (item 1.55)
+     - 250 each
+     - -0.644
+     - -0.789
+     - -0.534
+   * - 0.83 V (item 1.55)
+     - 800, 560, 400, 260, 170, 100, 100
+     - -0.279
+     - -0.341
+     - -0.226
+
+The last row sizes each switch in proportion to the square root of the LSBs below it, which gives the least error for a total width, and the offset switches were twice as wide. Its spread over the processes is about 0.06 LSB, so segments set to the weights that the typical corner reads (bit 6 short by 0.05 to 0.07 LSB, bits 0 to 5 each long by 0.01 to 0.05 LSB) would bring every corner within 0.1 LSB. Bit 6 would then need its length changed by about 0.02 um, because its width is below the 0.005 um grid's resolution. These switches hold about 3.4 times the gate width of the present ones. Neither the segments nor the switches were changed.
+
+1.57 trim_steps CPU time (open)
+--------------------------------
+
+trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
