@@ -14,7 +14,7 @@ export PDK_ROOT
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout extracted picture plots conversion duty recovery loop-sweep decimator test pytest signoff deps clean
+.PHONY: all netlists layout extracted picture plots budget conversion duty recovery loop-sweep decimator test pytest signoff deps clean
 
 all: netlists
 
@@ -75,6 +75,11 @@ picture: build/integrator1.gds
 # `make signoff` run and committed.
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/railmeter
+
+# The datasheet's table of the error budget after trim, worst of each term
+# over the model_trim runs of the last `make signoff`
+budget:
+	$(PYTHON) doc/budget.py build/signoff/railmeter
 
 # ------------------------------------------------------------------------------
 # Main job and tests
