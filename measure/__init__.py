@@ -15,6 +15,20 @@ def bench_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
+def signoff_environment():
+    """(header text, netlist path, run folder) that signoff gives a command bench."""
+    import pathlib
+    try:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, OSError) as error:
+        raise MeasurementError(f"no signoff environment: {error}") from None
+    if not pathlib.Path(netlist).is_file():
+        raise MeasurementError(f"{netlist}: no such netlist")
+    return header, netlist, folder
+
+
 def command(main, name):
     """Run a measurement from the command line. Any MeasurementError fails the run."""
     try:

@@ -9,12 +9,11 @@ have drain and source swapped) are treated alike. The margin is |vds| - vdss of
 the PSP model at the loop fixture's operating point.
 """
 
-import os
 import pathlib
 import re
 import subprocess
 
-from measure import MeasurementError, command
+from measure import MeasurementError, command, signoff_environment
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -145,13 +144,8 @@ def smallest(margins, devices):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        netlist_text = pathlib.Path(netlist).read_text()
-    except (KeyError, OSError) as error:
-        raise MeasurementError(f"no signoff environment: {error}") from None
+    header, netlist, folder = signoff_environment()
+    netlist_text = pathlib.Path(netlist).read_text()
 
     devices = probes(read_subcircuits(netlist_text))
     (folder / "saturation.sp").write_text(deck(header, netlist, devices))

@@ -10,14 +10,13 @@ point. A segment's current is its voltage over its designed share of that unit,
 so the current of the OFF switch beside it is what is left of the chain's.
 """
 
-import os
 import pathlib
 import re
 import subprocess
 
 import numpy
 
-from measure import MeasurementError, command
+from measure import MeasurementError, command, signoff_environment
 from measure import trim_design as design
 from measure.trim_drift import ROOT, corner_point, header_at
 
@@ -242,12 +241,7 @@ def run_point(name, header, netlist, folder):
 
 
 def main(argv):
-    try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, OSError) as error:
-        raise MeasurementError(f"no signoff environment: {error}") from None
+    header, netlist, folder = signoff_environment()
     corner_point(header)
 
     points = {}

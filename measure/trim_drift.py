@@ -10,7 +10,6 @@ codes held, the density is read over the rail range at the corner's own supply a
 temperature and at the four ends of supply and temperature.
 """
 
-import os
 import pathlib
 import re
 import subprocess
@@ -18,7 +17,7 @@ import sys
 
 import numpy
 
-from measure import MeasurementError, command
+from measure import MeasurementError, command, signoff_environment
 from measure.trim import DENSITY_OFFSET, MID_CODE, balance_density
 from measure.trim_design import trim_codes
 
@@ -141,12 +140,7 @@ def densities(current0, current1):
 # ------------------------------------------------------------------------------
 
 def main(argv):
-    try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, OSError) as error:
-        raise MeasurementError(f"no signoff environment: {error}") from None
+    header, netlist, folder = signoff_environment()
 
     trim_header = header_at(header, TRIM_TEMP, TRIM_VDD)
     current0, current1, _ = balance_points("trim", trim_header, netlist, [LOW_RAIL, HIGH_RAIL], MID_CODE, MID_CODE, folder)

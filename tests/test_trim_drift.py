@@ -37,7 +37,8 @@ def test_main_prints_every_point_with_its_label(tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.temp 0\n.param vdd=1.32\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    (tmp_path / "cells.spice").write_text("* leaves\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     # unequal drifts, largest magnitude negative at the hot, high-supply end
     offsets = {(0, 1.32): 0.4, (0, 1.08): -0.7, (110, 1.08): 1.1, (110, 1.32): -2.2}
