@@ -10,7 +10,7 @@ import subprocess
 
 import numpy
 
-from measure import MeasurementError, command, spectrum
+from measure import MeasurementError, command, signoff_environment, spectrum
 from measure.bitstream import DENSITY_OFFSET, balance_density
 from measure.trim_drift import corner_point
 from measure.waveform import read_columns, read_values
@@ -511,14 +511,8 @@ BENCHES = {
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         raise MeasurementError(f"usage: python3 -m model.run {'|'.join(BENCHES)}")
-    try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except (KeyError, OSError) as error:
-        raise MeasurementError(f"no signoff environment: {error}") from None
-    if not pathlib.Path(netlist).is_file():
-        raise MeasurementError(f"{netlist}: no such netlist")
+    header, netlist, folder = signoff_environment()
+    folder = folder.resolve()
     seed = os.environ.get("SIGNOFF_SEED") or "1"
     if not seed.isdigit():
         raise MeasurementError(f"seed '{seed}' is not a whole number")
