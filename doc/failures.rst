@@ -412,3 +412,41 @@ model_agreement now counts 96 cycles on both sides after the same 64, so each tr
 -----------------------------------------------------
 
 The block simulations read Roff from the current that enters the offset chain at sum1. With the chain between sum1 and the fixed part of Roff, that current passes through a switch at every code, so it is now read where the chain ends, through ROFF11. The ON switches' gate current enters the chain's nodes and splits between sum1 and Roff in a way that depends on the codes, and leak1, fitted at the trim codes, cannot follow it. The static check of the parameters against the fixture then missed by 1.37e-4 of density at fast_cold, codes 127 and 127 (0.14 mV at the rail), against its limit of 1e-4, and the run stopped. The limit is now 2e-4, and the miss is part of the model's error. With it, model_trim without mismatch on the schematics gave -0.59 mV at typical and +0.94 mV at fast_cold (runs mt_tt and mt_fc), against -2.23 and -4.60 mV for the drawn circuit before the seven-bit chains.
+
+1.64 The bias leaf's input cascode given the headroom of its own diode
+-----------------------------------------------------------------------
+
+Item 1.35 left XM4 in triode because the input side of the mirror had only Vgs of XM1 (0.33 V at typical) to share between XM1 and XM4, while both vdss sit near 0.15 to 0.20 V. The input side now has a second branch. R1 (rppd 0.5 x 125 um) runs from ibias to mirror_gate and is sunk by the diode XM7 (3.8/2 um), so about half of ibias flows through R1 and its drop holds ibias some 0.3 V above mirror_gate. XM4 (2/1 um) is now a diode from ibias to XM1 (4/2 um), and XM5 and XM6 keep their gates on ibias. XM4 and XM5 run at the same current density, so XM1 and XM2 see the same drain voltage (0.25 V at typical) and the outputs still mirror the whole of ibias. XM7 is 5 % narrower than XM1 because its drain sits at mirror_gate, about 80 mV above XM1's, and takes more current through the channel-length modulation of these devices (4 % more at equal widths). The ibias pin moves from 0.52 to 0.62 V before to 0.58 to 0.73 V over the corners. The branch adds no current from vdda.
+
+The saturation bench (schematics, runs sat_new_typical, sat_new_slow_hot, sat_new_slow_cold, sat_new_fast_cold) gives the following margins against those of sat_base_typical and sat_base_slow_hot and the same operating point at the other two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_margin_mv before / after
+     - ota1_margin_mv before / after
+     - ota2_margin_mv before / after
+     - XM5 current before / after (uA)
+   * - typical
+     - -17.3 / 97.6
+     - 72.6 / 73.8
+     - 189.4 / 189.8
+     - 10.031 / 10.128
+   * - slow_hot
+     - -66.4 / 81.5
+     - -64.5 / -66.4
+     - 160.6 / 161.2
+     - 10.042 / 10.148
+   * - slow_cold
+     - 28.6 / 133.5
+     - -32.2 / -33.4
+     - 178.8 / 178.3
+     - 9.975 / 10.034
+   * - fast_cold
+     - -15.9 / 86.9
+     - 68.9 / 70.3
+     - 168.9 / 169.2
+     - 10.065 / 10.157
+
+XM6 follows XM5 within 0.02 uA. The bias currents rise by 0.6 to 1.1 %. With XM7 at 4 um they fell by 2.2 to 3.0 %, and with R1 at 115 um and XM7 at 3.8 um XM1 kept only 59 mV at slow_hot. stability_integrator1 (schematics) gives 67.8 degrees at 6.94 MHz at typical and 70.9 degrees at 5.60 MHz at slow_hot (67.9 and 71.1 degrees before), and stability_integrator2 gives 83.0 degrees at 26.7 MHz and 83.8 degrees at 19.6 MHz (82.9 and 83.8 degrees before).

@@ -23,10 +23,10 @@ C {devices/opin.sym} -400 -60 0 0 {name=p7
 lab=bias_int2}
 T {Cascode current mirror} -200 -120 0 0 0.4 0.4 {layer=4}
 T {The mirror outputs draw their current from the consumers' PMOS diodes,
-so vdda carries no current in this cell.} 1180 -60 0 0 0.25 0.25 {layer=8}
+so vdda carries no current in this cell.} 1180 -200 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=0.5u
-l=48u
+l=125u
 model=rppd
 body=vssa
 spiceprefix=X
@@ -36,11 +36,11 @@ N 0 -30 0 -60 {lab=ibias}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=l_0_-60 sig_type=std_logic lab=ibias}
 N 0 30 0 60 {lab=mirror_gate}
 C {devices/lab_pin.sym} 0 60 0 0 {name=l_0_60 sig_type=std_logic lab=mirror_gate}
-T {level shift for cascode gate, 0.25 V} -120 75 0 0 0.25 0.25 {layer=8}
+T {XM7's 5 uA lifts ibias above mirror_gate} -120 75 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M1
 l=2u
-w=8u
-ng=2
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 340 60 0 0 {name=l_340_60 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l_300_0 sig_type=std_logic lab=mirror_gate}
 N 340 0 430 0 {lab=vssa}
 C {devices/lab_pin.sym} 430 0 2 0 {name=l_430_0 sig_type=std_logic lab=vssa}
-T {mirror unit, long L for matching} 200 75 0 0 0.25 0.25 {layer=8}
+T {input half, long L for matching} 200 75 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M2
 l=2u
 w=8u
@@ -82,22 +82,37 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l_940_0 sig_type=std_logic lab=mirror_ga
 N 980 0 1070 0 {lab=vssa}
 C {devices/lab_pin.sym} 1070 0 2 0 {name=l_1070_0 sig_type=std_logic lab=vssa}
 T {mirror unit, long L for matching} 840 75 0 0 0.25 0.25 {layer=8}
-T {Cascode devices} -200 180 0 0 0.4 0.4 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4
-l=1u
-w=4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M7
+l=2u
+w=3.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-N 20 270 20 240 {lab=mirror_gate}
-C {devices/lab_pin.sym} 20 240 0 0 {name=l_20_240 sig_type=std_logic lab=mirror_gate}
+N 1300 -30 1300 -60 {lab=mirror_gate}
+C {devices/lab_pin.sym} 1300 -60 0 0 {name=l_1300_-60 sig_type=std_logic lab=mirror_gate}
+N 1300 30 1300 60 {lab=vssa}
+C {devices/lab_pin.sym} 1300 60 0 0 {name=l_1300_60 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l_1260_0 sig_type=std_logic lab=mirror_gate}
+N 1300 0 1390 0 {lab=vssa}
+C {devices/lab_pin.sym} 1390 0 2 0 {name=l_1390_0 sig_type=std_logic lab=vssa}
+T {R1's sink, 3.8 um offsets its higher Vds} 1160 75 0 0 0.25 0.25 {layer=8}
+T {Cascode devices} -200 180 0 0 0.4 0.4 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 20 270 20 240 {lab=ibias}
+C {devices/lab_pin.sym} 20 240 0 0 {name=l_20_240 sig_type=std_logic lab=ibias}
 N 20 330 20 360 {lab=mirror_drain0}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l_20_360 sig_type=std_logic lab=mirror_drain0}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l_-20_300 sig_type=std_logic lab=ibias}
 N 20 300 110 300 {lab=vssa}
 C {devices/lab_pin.sym} 110 300 2 0 {name=l_110_300 sig_type=std_logic lab=vssa}
-T {input cascode, Vdsat 0.1 V} -120 375 0 0 0.25 0.25 {layer=8}
+T {input diode, XM5's density} -120 375 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 300 0 0 {name=M5
 l=1u
 w=4u
