@@ -265,10 +265,10 @@ The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN
 
 MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics. The wider fold sinks carry more gm, and .noise of integrator1 on the loop fixture at typical (schematics) gives 31.80 nV/rtHz at 31.25 kHz at OTA1's input with the network, against 31.72 before. That is about 1 % more for OTA1's own share. Sinks of 528/16 um gave 31.74 at 1.8 times the area, and 198/12 um leave no room for the 50 mV margins.
 
-1.35 The bias leaf's cascode XM4 in triode (open)
--------------------------------------------------
+1.35 The bias leaf's cascode XM4 in triode
+------------------------------------------
 
-The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left are wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The leaf is unchanged.
+The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left were wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The second was taken (item 1.64).
 
 1.36 MPG in triode at the slow corners (open)
 ----------------------------------------------
@@ -450,3 +450,41 @@ The last row sizes each switch in proportion to the square root of the LSBs belo
 --------------------------------
 
 trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
+
+1.64 The bias leaf's input cascode given the headroom of its own diode
+-----------------------------------------------------------------------
+
+Item 1.35 left XM4 in triode because the input side of the mirror had only Vgs of XM1 (0.33 V at typical) to share between XM1 and XM4, while both vdss sit near 0.15 to 0.20 V. The input side now has a second branch. R1 (rppd 0.5 x 125 um) runs from ibias to mirror_gate and is sunk by the diode XM7 (3.8/2 um), so about half of ibias flows through R1 and its drop holds ibias some 0.3 V above mirror_gate. XM4 (2/1 um) is now a diode from ibias to XM1 (4/2 um), and XM5 and XM6 keep their gates on ibias. XM4 and XM5 run at the same current density, so XM1 and XM2 see the same drain voltage (0.25 V at typical) and the outputs still mirror the whole of ibias. XM7 is 5 % narrower than XM1 because its drain sits at mirror_gate, about 80 mV above XM1's, and takes more current through the channel-length modulation of these devices (4 % more at equal widths). The ibias pin moves from 0.52 to 0.62 V before to 0.58 to 0.73 V over the corners. The branch adds no current from vdda.
+
+The saturation bench (schematics, runs sat_new_typical, sat_new_slow_hot, sat_new_slow_cold, sat_new_fast_cold) gives the following margins against those of sat_base_typical and sat_base_slow_hot and the same operating point at the other two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_margin_mv before / after
+     - ota1_margin_mv before / after
+     - ota2_margin_mv before / after
+     - XM5 current before / after (uA)
+   * - typical
+     - -17.3 / 97.6
+     - 72.6 / 73.8
+     - 189.4 / 189.8
+     - 10.031 / 10.128
+   * - slow_hot
+     - -66.4 / 81.5
+     - -64.5 / -66.4
+     - 160.6 / 161.2
+     - 10.042 / 10.148
+   * - slow_cold
+     - 28.6 / 133.5
+     - -32.2 / -33.4
+     - 178.8 / 178.3
+     - 9.975 / 10.034
+   * - fast_cold
+     - -15.9 / 86.9
+     - 68.9 / 70.3
+     - 168.9 / 169.2
+     - 10.065 / 10.157
+
+XM6 follows XM5 within 0.02 uA. The bias currents rise by 0.6 to 1.1 %. With XM7 at 4 um they fell by 2.2 to 3.0 %, and with R1 at 115 um and XM7 at 3.8 um XM1 kept only 59 mV at slow_hot. stability_integrator1 (schematics) gives 67.8 degrees at 6.94 MHz at typical and 70.9 degrees at 5.60 MHz at slow_hot (67.9 and 71.1 degrees before), and stability_integrator2 gives 83.0 degrees at 26.7 MHz and 83.8 degrees at 19.6 MHz (82.9 and 83.8 degrees before).
