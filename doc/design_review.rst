@@ -162,7 +162,7 @@ The whole built design was read and run at points that no bench reached then: th
    * - 22
      - At slow_hot OTA1's fold sinks sat 8 and 13 mV above their saturation voltage, the bias leaf's cascode XM4 was in triode (vds 0.136 V against 0.203 V), and MPG was in triode at both slow corners, so gate_level followed vdda at the ss process.
      - Serious
-     - MN1, MN2, MNB, MNS, MP5 and MP6 were widened and RBN and RBP set again (design failure 1.34). A static bench reads every analog MOS of OTA1, OTA2 and the bias leaf by its nets and prints each leaf's smallest margin above vdsat. The gate-level source MPG and the bias leaf's cascode XM4 are treated in design failures 1.35, 1.36 and 1.55 to 1.60.
+     - MN1, MN2, MNB, MNS, MP5 and MP6 were widened and RBN and RBP set again (design failure 1.34). A static bench reads every analog MOS of OTA1, OTA2 and the bias leaf by its nets and prints each leaf's smallest margin above vdsat. The bias leaf's input cascode XM4 now takes its gate from a diode branch of its own (design failures 1.35 and 1.64). The gate-level source MPG is still in triode at the slow corners (1.36, 1.55 and 1.56).
      - The rows ``ota1_saturation``, ``ota2_saturation`` and ``bias_saturation`` (bench ``saturation``, at least 50 mV) at every corner.
    * - 23
      - model_trim evaluated its 110 C points at fast_cold with the dynamic parameters of 0 C and 1.32 V, and slow_hot trimmed at 27 C with 110 C delays. The estimated effect was 0.3 to 0.5 mV at mid-scale.
