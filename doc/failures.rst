@@ -498,3 +498,8 @@ The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 
 ------------------------------------------------------------------------
 
 The first extraction of the seven-bit chains gave offset_step_error_lsb = 0.185 at the carry from code 63 to 64 (trim_steps at typical, integrator1 extracted), against 0.029 on the schematic and a limit of 0.1. The kit's Magic generator draws an rppd body about its centre and puts each half on the 5 nm grid, so a width of an odd number of grid steps came out one step wider: 1.51 um for offset bit 6 in place of 1.505 um, and 3.03, 4.04 and 8.09 um in place of 3.025, 4.035 and 8.085 um. Bit 6 was then 0.33 % low, about 0.21 LSB of the offset chain. LVS passed, because it allows 1 % on a size. Such a resistor is now generated one step narrower or shorter, and the right or upper half of its cell is stretched by one step, so the extraction gives the schematic's widths exactly. Rbal is drawn as ten pieces of 19.3 um in place of eight of 24.125 um, whose length the extraction printed as 24.12 um.
+
+1.53 trim_steps on the extracted integrator1 at low gain codes (open)
+----------------------------------------------------------------------
+
+On the first extraction of the seven-bit chains, trim_steps at typical read gain_step_lsb = 2.09 and gain_step_error_lsb = 1.91, at the step from code 4 to 5. The bit-0 current at 1.25 V, swept down from code 64, was off its neighbours by 5.8 nA at code 9 and 8.4 nA at code 5, against 6.7 nA a code. A sweep of the same deck from code 12 down to 0 gave even steps at reltol 1e-4 and 1e-6 alike, so these points had converged short of the solution and the chain itself was even. The second extraction, with the exact widths of item 1.52, stopped the sweep down at 0.7 V at gain code 11 (timestep too small after gmin and source stepping failed), and the run gave no figures. Both come from the DC sweep's convergence from code to code (item 1.57), which the extracted netlist meets less well than the schematic.
