@@ -503,3 +503,8 @@ The first extraction of the seven-bit chains gave offset_step_error_lsb = 0.185 
 ----------------------------------------------------------------------
 
 On the first extraction of the seven-bit chains, trim_steps at typical read gain_step_lsb = 2.09 and gain_step_error_lsb = 1.91, at the step from code 4 to 5. The bit-0 current at 1.25 V, swept down from code 64, was off its neighbours by 5.8 nA at code 9 and 8.4 nA at code 5, against 6.7 nA a code. A sweep of the same deck from code 12 down to 0 gave even steps at reltol 1e-4 and 1e-6 alike, so these points had converged short of the solution and the chain itself was even. The second extraction, with the exact widths of item 1.52, stopped the sweep down at 0.7 V at gain code 11 (timestep too small after gmin and source stepping failed), and the run gave no figures. A third run, with the bias leaf's new input cascode, stopped the offset sweep at 0.975 V at code 74 in the same way. All three come from the DC sweep's convergence from code to code (item 1.57), which the extracted netlist meets less well than the schematic.
+
+1.65 trim_range and trim_steps from an operating point at each code
+--------------------------------------------------------------------
+
+The benches swept each trim code as a DC sweep, so that every point started from its neighbour's solution. On the redrawn integrator1's extraction the sweep at 0.975 V stopped at offset code 74 with bit 1 ("Transient op failed, timestep too small"), and the remaining points kept the last current, so the run gave no figure (item 1.53). The same point solved alone as an operating point converged through gmin stepping, and codes 74, 75 and 76 gave even steps of 5.88 and 5.87 nA. Each code now has operating points of its own, up and down from mid code, which fall back to gmin and source stepping where Newton's method fails from the neighbour's solution.
