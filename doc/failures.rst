@@ -136,7 +136,6 @@ The first comparator bench fed out2 through 1 kOhm with only 30 fF on the node, 
 
 One of 30 mismatch samples of the comparator bench stopped with a timestep too small at the clock edge where out2 sat at the threshold. A 1e12 Ohm shunt on every node, as in the loop fixture, lets every sample finish.
 
-
 1.19 rppd without EXTBlock in the drawn integrator1
 ----------------------------------------------------
 
@@ -228,6 +227,28 @@ In the first CI with the model, 4 of model_trim's 90 runs gave no value. In thre
 
 Icarus 13 gets $isunknown of a concatenation wrong (it returned 1 for {16'h0001, 1'b1}), so the reset testbench tests each output on its own. The installed OpenSTA works with scenes, and report_worst_slack takes no -corner, so the flow reads each corner's slack with report_checks -scenes. A call of $dist_normal cost about a third of a model step in vvp, so the model draws its noise from a seeded table.
 
+1.33 OTA1's input error followed the supply through the mirror node
+--------------------------------------------------------------------
+
+Item 1.16 left OTA1's input error moving with supply and temperature. Operating points of integrator1 on the loop fixture (schematics, no mismatch, out1 held at 0.500 V) showed its cause in the fold nodes. The mirror node x sits at vdda less the Vsg of MP3 (0.60 to 1.00 V over the corners) while out1 sits at 0.5 V. The NMOS cascodes reach a gm/gds of only 28 to 39 at 2 um and about 41 at 4 um, and the long NMOS of this kit keep a gds near a quarter of their drain current per volt even at 12 um, so f1 moved by 1/40 of x - out1 (8 mV at tt, 27 C, 1.32 V). The output conductance of MN1 and MP1 (19 uS together) turned that into 0.5 to 0.8 mV/V at the input. Wider MN1 and MN2 alone, MP3 and MP4 at a quarter of their W/L, and longer MN3 and MN4 each took less than half of the drift away.
+
+The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN3. vby is the fold cascode's gate level plus 5 uA through RBY (136 um of rppd), so MN3's drain (node y) sits about 0.2 V above f1 whatever the supply, and MN3 and MN4 see nearly equal drains. MPC now feeds vby. With out1 held at 0.500 V the input error moves by at most 0.030 mV from its value at 27 C and 1.2 V, over 0 to 110 C and 1.08 to 1.32 V at each of tt, ss and ff (against 0.28 mV at ff before). The loop fixture's own servo holds out1 at 0.496 V, and Rbal and R2 then leave 0.12 uA on out1, which adds a term that follows gm of the input pair (up to 0.053 mV of drift in ota1_input_mv). Over 30 fixed-seed mismatch samples at typical (trim_range, schematics) ota1_input_mv moves by at most +0.115 mV from 27 C and 1.2 V to 110 C and 1.32 V, and by at most -0.039 mV to 0 C and 1.08 V.
+
+1.34 OTA1 at the saturation knee at slow_hot
+---------------------------------------------
+
+MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics. The wider fold sinks carry more gm, and .noise of integrator1 on the loop fixture at typical (schematics) gives 31.80 nV/rtHz at 31.25 kHz at OTA1's input with the network, against 31.72 before. That is about 1 % more for OTA1's own share. Sinks of 528/16 um gave 31.74 at 1.8 times the area, and 198/12 um leave no room for the 50 mV margins.
+
+1.35 The bias leaf's cascode XM4 in triode
+------------------------------------------
+
+The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left were wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The second was taken (item 1.64).
+
+1.36 MPG in triode at the slow corners (open)
+----------------------------------------------
+
+gate_level sits at vref + 0.35 V (0.95 V), so MPG has 0.11 to 0.13 V at 1.08 V against a vdsat of 0.176 V at 110 C. The saturation bench gives -65 mV at slow_hot and -32 mV at slow_cold. Any source from vdda needs 0.23 V there, so the level would have to come down to 0.85 V or less at 1.08 V. That takes the gain switches' gate drive from about 0.63 to 0.53 V and changes their ON resistance and its drift, so it belongs with the rework of the trim chains. MPG and RGL are unchanged.
+
 1.39 OFF switches at the vssa end of the offset chain
 ------------------------------------------------------
 
@@ -253,28 +274,6 @@ The full sweep takes twice the codes, and the operating point at every carry nee
 
 trim_steps at typical (schematic, run steps_typ1) gives gain_step_error_lsb = 0.259, at the step from code 63 to 64, against 0.1; the offset chain reads 0.029. An operating point at codes 127 and 0 (typical, 0.975 V) shows every segment within 0.05 Ohm of its designed value, but the segment switch of bit k reads 24.5 Ohm at bit 0 and 30.1 Ohm at bit 6, against 24.6 to 24.7 Ohm for the bypasses at code 0. A switch's source rises with the chain set below it (34 mV under bit 6 at code 127), which raises its ON resistance by about 0.16 Ohm a millivolt, so Rin(63) holds about 10 Ohm that Rin(64) does not, and the bench's Rin, read from two rail levels, doubles it. Switches of the upper bits wider in proportion to the resistance below them (400, 300, 200 and 150 um for bits 6 to 3) would bring the step to about 0.075 LSB by the same estimate, at about twice the gate tunnelling. This was not run.
 
-1.33 OTA1's input error followed the supply through the mirror node
---------------------------------------------------------------------
-
-Item 1.16 left OTA1's input error moving with supply and temperature. Operating points of integrator1 on the loop fixture (schematics, no mismatch, out1 held at 0.500 V) showed its cause in the fold nodes. The mirror node x sits at vdda less the Vsg of MP3 (0.60 to 1.00 V over the corners) while out1 sits at 0.5 V. The NMOS cascodes reach a gm/gds of only 28 to 39 at 2 um and about 41 at 4 um, and the long NMOS of this kit keep a gds near a quarter of their drain current per volt even at 12 um, so f1 moved by 1/40 of x - out1 (8 mV at tt, 27 C, 1.32 V). The output conductance of MN1 and MP1 (19 uS together) turned that into 0.5 to 0.8 mV/V at the input. Wider MN1 and MN2 alone, MP3 and MP4 at a quarter of their W/L, and longer MN3 and MN4 each took less than half of the drift away.
-
-The fix puts a second NMOS cascode (MN5, 160/1 um, gate at vby) between x and MN3. vby is the fold cascode's gate level plus 5 uA through RBY (136 um of rppd), so MN3's drain (node y) sits about 0.2 V above f1 whatever the supply, and MN3 and MN4 see nearly equal drains. MPC now feeds vby. With out1 held at 0.500 V the input error moves by at most 0.030 mV from its value at 27 C and 1.2 V, over 0 to 110 C and 1.08 to 1.32 V at each of tt, ss and ff (against 0.28 mV at ff before). The loop fixture's own servo holds out1 at 0.496 V, and Rbal and R2 then leave 0.12 uA on out1, which adds a term that follows gm of the input pair (up to 0.053 mV of drift in ota1_input_mv). Over 30 fixed-seed mismatch samples at typical (trim_range, schematics) ota1_input_mv moves by at most +0.115 mV from 27 C and 1.2 V to 110 C and 1.32 V, and by at most -0.039 mV to 0 C and 1.08 V.
-
-1.34 OTA1 at the saturation knee at slow_hot
----------------------------------------------
-
-MN1 and MN2 had 8 to 13 mV above vdsat at slow_hot, and MP5 went into triode at 110 C at the ff process. With MN5 in the mirror branch five devices share 1.08 V, and the PSP model's vdss does not fall below about 0.14 V (NMOS) and 0.15 V (PMOS) at 110 C even in weak inversion. The fold sinks and their bias diodes were doubled in width (MN1 and MN2 396/12 um, MNB and MNS 36/12 um) to lower vdss from 0.212 V, MP5 and MP6 were doubled (80/0.5 um) to lower their Vsg, RBN went to 160 um and RBP to 114 um, so that the five devices share what is left. The smallest margin in OTA1 is now 55 to 64 mV at slow_hot (MP5, MP3, MN1, MN3, MN5) and at least 69 mV at the other locked corners, operating points on the schematics. The wider fold sinks carry more gm, and .noise of integrator1 on the loop fixture at typical (schematics) gives 31.80 nV/rtHz at 31.25 kHz at OTA1's input with the network, against 31.72 before. That is about 1 % more for OTA1's own share. Sinks of 528/16 um gave 31.74 at 1.8 times the area, and 198/12 um leave no room for the 50 mV margins.
-
-1.35 The bias leaf's cascode XM4 in triode
-------------------------------------------
-
-The saturation bench (schematics) gives XM4 of the bias leaf -66 mV above vdsat at slow_hot, -17 mV at typical and -16 mV at fast_cold, and XM1 only 10 mV at slow_hot. The diode side of the wide-swing mirror needs Vgs of XM1 to hold the vdsat of XM1 and XM4 and 100 mV more (about 0.5 V at slow_hot), and the output side needs vdda less the Vsg of the integrators' PMOS diodes to hold XM2 (or XM3) and XM5 (or XM6) in the same way. R1 only moves the split between the two devices of each side. Operating points with XM1 to XM3 at 2/4, 3/6, 4/4 and 2/6 um, XM4 to XM6 at 16/1 or 32/1 um and R1 from 20 to 48 um did not meet both sides, because a mirror in strong inversion helps the diode side and costs the output side. The best at slow_hot was XM4 +9 mV and XM6 -3 mV (2/4 um, 32/1 um, R1 of 20 um). The ways left were wider PMOS diodes in both integrators with their mirrors scaled to match, or a cascode gate for XM4 from its own diode. The second was taken (item 1.64).
-
-1.36 MPG in triode at the slow corners (open)
-----------------------------------------------
-
-gate_level sits at vref + 0.35 V (0.95 V), so MPG has 0.11 to 0.13 V at 1.08 V against a vdsat of 0.176 V at 110 C. The saturation bench gives -65 mV at slow_hot and -32 mV at slow_cold. Any source from vdda needs 0.23 V there, so the level would have to come down to 0.85 V or less at 1.08 V. That takes the gain switches' gate drive from about 0.63 to 0.53 V and changes their ON resistance and its drift, so it belongs with the rework of the trim chains. MPG and RGL are unchanged.
-
 1.45 Model parameters read at one point a run
 ----------------------------------------------
 
@@ -295,16 +294,6 @@ model_trim took 82 CPU seconds at typical before the change above and 150 to 160
 
 `design` is a keyword under -g2012 (configurations), so a variable of that name stops the compile with a syntax error far from its cause.
 
-1.61 Cost of a whole-circuit cycle
------------------------------------
-
-The whole-circuit transients took 1.3 to 1.6 CPU seconds a cycle, most of CI's time. On a 40-cycle cut of the conversion at typical, KLU solved the same time points 15 % faster with identical figures, and reltol 2e-4 in place of 1e-4 took 14 % fewer time points. Side by side on the full conversion at typical and 1.0 V (integrator1 extracted, before the seven-bit chains), the two together took 82,244 time points against 97,879 and 10.9 against 14.2 minutes on a shared machine. The density (0.54948) and the charge-balance density (0.54894) did not move, tau1 moved from 9.0535 to 9.0533 Ts, out1's extremes by 0.07 and 0.2 mV and out2's by 1.5 and 2.0 mV, against margins of more than 50 mV. The whole-circuit decks (conversion, swing, recovery and the transistor side of model_agreement) now set both options themselves, because KLU breaks .noise and the other benches keep the global options.
-
-1.62 Swing rows from one transient
------------------------------------
-
-The swing rows took one transient of 224 cycles at each end and corner. The bench now starts up once, converts 0.6 V and then 1.3 V, each after 32 cycles of settling and over 160 counted cycles, and prints each extreme once for each end, so every value is still judged. That is 418 cycles a corner against 448. At typical (integrator1 extracted, before the seven-bit chains) the run gave out1 0.4503 to 0.5497 V and out2 0.4534 to 0.7434 V, against 0.449 to 0.550 V and 0.454 to 0.746 V from the two runs of the last CI.
-
 1.49 Lean transients at the deck's own temperature
 ---------------------------------------------------
 
@@ -320,6 +309,21 @@ The bit pulse of each transient now falls in the half cycle between the last dec
 Two cuts of the Icarus sweep (24.7 s) were tried on the parameter files of one typical run and not taken, because they moved single readings by more than 0.02 mV. A model step of 125/32 ns took 13.7 s and moved readings by up to 0.046 mV with the model's noise off (0.107 mV with it). Two flush words in place of three took 19.0 s and moved them by up to 0.092 mV. A Verilator build of the trim program had not finished verilating after 10 minutes and was stopped.
 
 The runs below are signoff sim of model_trim without mismatch, integrator1 extracted, before the change (the previous commit) and after it. The CPU time is /usr/bin/time's user time of the whole command, with two runs sharing a machine that other jobs also loaded. The two figures after the change come from two runs that gave the same readings, the second with the operating points of one supply solved after one reset.
+
+1.51 integrator1's core area with the seven-bit chains (open)
+--------------------------------------------------------------
+
+The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.6 um (58,110 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 195 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
+
+1.52 Resistor widths of an odd number of grid steps drawn one step wide
+------------------------------------------------------------------------
+
+The first extraction of the seven-bit chains gave offset_step_error_lsb = 0.185 at the carry from code 63 to 64 (trim_steps at typical, integrator1 extracted), against 0.029 on the schematic and a limit of 0.1. The kit's Magic generator draws an rppd body about its centre and puts each half on the 5 nm grid, so a width of an odd number of grid steps came out one step wider: 1.51 um for offset bit 6 in place of 1.505 um, and 3.03, 4.04 and 8.09 um in place of 3.025, 4.035 and 8.085 um. Bit 6 was then 0.33 % low, about 0.21 LSB of the offset chain. LVS passed, because it allows 1 % on a size. Such a resistor is now generated one step narrower or shorter, and the right or upper half of its cell is stretched by one step, so the extraction gives the schematic's widths exactly. Rbal is drawn as ten pieces of 19.3 um in place of eight of 24.125 um, whose length the extraction printed as 24.12 um.
+
+1.53 trim_steps on the extracted integrator1 at low gain codes (open)
+----------------------------------------------------------------------
+
+On the first extraction of the seven-bit chains, trim_steps at typical read gain_step_lsb = 2.09 and gain_step_error_lsb = 1.91, at the step from code 4 to 5. The bit-0 current at 1.25 V, swept down from code 64, was off its neighbours by 5.8 nA at code 9 and 8.4 nA at code 5, against 6.7 nA a code. A sweep of the same deck from code 12 down to 0 gave even steps at reltol 1e-4 and 1e-6 alike, so these points had converged short of the solution and the chain itself was even. The second extraction, with the exact widths of item 1.52, stopped the sweep down at 0.7 V at gain code 11 (timestep too small after gmin and source stepping failed), and the run gave no figures. A third run, with the bias leaf's new input cascode, stopped the offset sweep at 0.975 V at code 74 in the same way. All three come from the DC sweep's convergence from code to code (item 1.57), which the extracted netlist meets less well than the schematic.
 
 1.55 Gate level above what a source from vdda can hold (open)
 --------------------------------------------------------------
@@ -418,6 +422,21 @@ With mismatch the decks behave the same: two samples at slow_hot gave errors of 
 
 model_agreement now counts 96 cycles on both sides after the same 64, so each transistor run covers 160 cycles in place of 256. At typical without mismatch the model minus the transistors was -0.00080 at 0.7 V and +0.00036 at 1.25 V, against +-0.01, and the whole bench took 591 CPU seconds (signoff sim, model_agreement, integrator1 extracted).
 
+1.57 trim_steps CPU time (open)
+--------------------------------
+
+trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
+
+1.61 Cost of a whole-circuit cycle
+-----------------------------------
+
+The whole-circuit transients took 1.3 to 1.6 CPU seconds a cycle, most of CI's time. On a 40-cycle cut of the conversion at typical, KLU solved the same time points 15 % faster with identical figures, and reltol 2e-4 in place of 1e-4 took 14 % fewer time points. Side by side on the full conversion at typical and 1.0 V (integrator1 extracted, before the seven-bit chains), the two together took 82,244 time points against 97,879 and 10.9 against 14.2 minutes on a shared machine. The density (0.54948) and the charge-balance density (0.54894) did not move, tau1 moved from 9.0535 to 9.0533 Ts, out1's extremes by 0.07 and 0.2 mV and out2's by 1.5 and 2.0 mV, against margins of more than 50 mV. The whole-circuit decks (conversion, swing, recovery and the transistor side of model_agreement) now set both options themselves, because KLU breaks .noise and the other benches keep the global options.
+
+1.62 Swing rows from one transient
+-----------------------------------
+
+The swing rows took one transient of 224 cycles at each end and corner. The bench now starts up once, converts 0.6 V and then 1.3 V, each after 32 cycles of settling and over 160 counted cycles, and prints each extreme once for each end, so every value is still judged. That is 418 cycles a corner against 448. At typical (integrator1 extracted, before the seven-bit chains) the run gave out1 0.4503 to 0.5497 V and out2 0.4534 to 0.7434 V, against 0.449 to 0.550 V and 0.454 to 0.746 V from the two runs of the last CI.
+
 1.63 The offset chain's current read below the chain
 -----------------------------------------------------
 
@@ -445,11 +464,6 @@ The block simulations read Roff from the current that enters the offset chain at
      - -0.226
 
 The last row sizes each switch in proportion to the square root of the LSBs below it, which gives the least error for a total width, and the offset switches were twice as wide. Its spread over the processes is about 0.06 LSB, so segments set to the weights that the typical corner reads (bit 6 short by 0.05 to 0.07 LSB, bits 0 to 5 each long by 0.01 to 0.05 LSB) would bring every corner within 0.1 LSB. Bit 6 would then need its length changed by about 0.02 um, because its width is below the 0.005 um grid's resolution. These switches hold about 3.4 times the gate width of the present ones. Neither the segments nor the switches were changed.
-
-1.57 trim_steps CPU time (open)
---------------------------------
-
-trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
 
 1.64 The bias leaf's input cascode given the headroom of its own diode
 -----------------------------------------------------------------------
@@ -488,21 +502,6 @@ The saturation bench (schematics, runs sat_new_typical, sat_new_slow_hot, sat_ne
      - 10.065 / 10.157
 
 XM6 follows XM5 within 0.02 uA. The bias currents rise by 0.6 to 1.1 %. With XM7 at 4 um they fell by 2.2 to 3.0 %, and with R1 at 115 um and XM7 at 3.8 um XM1 kept only 59 mV at slow_hot. stability_integrator1 (schematics) gives 67.8 degrees at 6.94 MHz at typical and 70.9 degrees at 5.60 MHz at slow_hot (67.9 and 71.1 degrees before), and stability_integrator2 gives 83.0 degrees at 26.7 MHz and 83.8 degrees at 19.6 MHz (82.9 and 83.8 degrees before).
-
-1.51 integrator1's core area with the seven-bit chains (open)
---------------------------------------------------------------
-
-The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.6 um (58,110 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 195 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
-
-1.52 Resistor widths of an odd number of grid steps drawn one step wide
-------------------------------------------------------------------------
-
-The first extraction of the seven-bit chains gave offset_step_error_lsb = 0.185 at the carry from code 63 to 64 (trim_steps at typical, integrator1 extracted), against 0.029 on the schematic and a limit of 0.1. The kit's Magic generator draws an rppd body about its centre and puts each half on the 5 nm grid, so a width of an odd number of grid steps came out one step wider: 1.51 um for offset bit 6 in place of 1.505 um, and 3.03, 4.04 and 8.09 um in place of 3.025, 4.035 and 8.085 um. Bit 6 was then 0.33 % low, about 0.21 LSB of the offset chain. LVS passed, because it allows 1 % on a size. Such a resistor is now generated one step narrower or shorter, and the right or upper half of its cell is stretched by one step, so the extraction gives the schematic's widths exactly. Rbal is drawn as ten pieces of 19.3 um in place of eight of 24.125 um, whose length the extraction printed as 24.12 um.
-
-1.53 trim_steps on the extracted integrator1 at low gain codes (open)
-----------------------------------------------------------------------
-
-On the first extraction of the seven-bit chains, trim_steps at typical read gain_step_lsb = 2.09 and gain_step_error_lsb = 1.91, at the step from code 4 to 5. The bit-0 current at 1.25 V, swept down from code 64, was off its neighbours by 5.8 nA at code 9 and 8.4 nA at code 5, against 6.7 nA a code. A sweep of the same deck from code 12 down to 0 gave even steps at reltol 1e-4 and 1e-6 alike, so these points had converged short of the solution and the chain itself was even. The second extraction, with the exact widths of item 1.52, stopped the sweep down at 0.7 V at gain code 11 (timestep too small after gmin and source stepping failed), and the run gave no figures. A third run, with the bias leaf's new input cascode, stopped the offset sweep at 0.975 V at code 74 in the same way. All three come from the DC sweep's convergence from code to code (item 1.57), which the extracted netlist meets less well than the schematic.
 
 1.65 trim_range and trim_steps from an operating point at each code
 --------------------------------------------------------------------
