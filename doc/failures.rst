@@ -507,3 +507,8 @@ XM6 follows XM5 within 0.02 uA. The bias currents rise by 0.6 to 1.1 %. With XM7
 --------------------------------------------------------------------
 
 The benches swept each trim code as a DC sweep, so that every point started from its neighbour's solution. On the redrawn integrator1's extraction the sweep at 0.975 V stopped at offset code 74 with bit 1 ("Transient op failed, timestep too small"), and the remaining points kept the last current, so the run gave no figure (item 1.53). The same point solved alone as an operating point converged through gmin stepping, and codes 74, 75 and 76 gave even steps of 5.88 and 5.87 nA. Each code now has operating points of its own, up and down from mid code, which fall back to gmin and source stepping where Newton's method fails from the neighbour's solution.
+
+1.66 OTA1's margins on the extracted integrator1 (open)
+--------------------------------------------------------
+
+The saturation bench on the redrawn integrator1's extraction (runs v_typical and v_fast_cold) gave the mirror devices MP3 and MP4 27.3 and 29.2 mV above their saturation voltage at typical, and the fold sinks MN1 and MN2 43.1 and 46.1 mV, where the schematic gave 72.6 mV or more for every device of OTA1 but MPG. The bias strings RBN, RBP and RBY are drawn in pieces, each with heads of its own, which moves the cascode levels against the schematic, but this was not confirmed. The row ota1_saturation stands in `signoff/pending`.
