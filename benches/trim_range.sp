@@ -20,6 +20,8 @@ let last = 0
 let increment = 0
 let current0 = 0
 let current1 = 0
+let dac_step = 0
+let both = 0
 let ota1_input_mv = 0
 let ota2_input_mv = 0
 shell rm -f trim.dat
@@ -30,7 +32,10 @@ shell rm -f trim.dat
 * sweep across the bits' jumps stopped with "timestep too small" on the
 * extracted integrator1, where an operating point falls back to gmin and
 * source stepping and converges (design failure 1.65). A code step of 63
-* takes codes 64, 127 and 0 only.
+* takes codes 64, 127 and 0 only. With a code step of 1 the DAC's bit 1 is
+* solved at mid code alone, and I(bit 1) at every other code is I(bit 0) less
+* the mid code's difference: the DAC's current depends on sum1 and its own
+* levels only, which the servo holds, and the steps use only I(bit 0) + I(bit 1).
 foreach rail 0.7 1.25 0.975
   alter vrail_source dc = $rail
   alter vgain_code dc = 64
@@ -56,9 +61,15 @@ foreach rail 0.7 1.25 0.975
       alter vbit dc = 0
       op
       let current0 = limit * tanh(gm * v(filtered1) / limit)
-      alter vbit dc = $&level
-      op
-      let current1 = limit * tanh(gm * v(filtered1) / limit)
+      let both = (step gt 1) + (code eq 64)
+      if both > 0
+        alter vbit dc = $&level
+        op
+        let current1 = limit * tanh(gm * v(filtered1) / limit)
+        let dac_step = current0 - current1
+      else
+        let current1 = current0 - dac_step
+      end
       if $rail = 0.975
         echo "$rail 64 $&code $&current0 $&current1" >> trim.dat
       else

@@ -506,7 +506,7 @@ XM6 follows XM5 within 0.02 uA. The bias currents rise by 0.6 to 1.1 %. With XM7
 1.65 trim_range and trim_steps from an operating point at each code
 --------------------------------------------------------------------
 
-The benches swept each trim code as a DC sweep, so that every point started from its neighbour's solution. On the redrawn integrator1's extraction the sweep at 0.975 V stopped at offset code 74 with bit 1 ("Transient op failed, timestep too small"), and the remaining points kept the last current, so the run gave no figure (item 1.53). The same point solved alone as an operating point converged through gmin stepping, and codes 74, 75 and 76 gave even steps of 5.88 and 5.87 nA. Each code now has operating points of its own, up and down from mid code, which fall back to gmin and source stepping where Newton's method fails from the neighbour's solution.
+The benches swept each trim code as a DC sweep, so that every point started from its neighbour's solution. On the redrawn integrator1's extraction the sweep at 0.975 V stopped at offset code 74 with bit 1 ("Transient op failed, timestep too small"), and the remaining points kept the last current, so the run gave no figure (item 1.53). The same point solved alone as an operating point converged through gmin stepping, and codes 74, 75 and 76 gave even steps of 5.88 and 5.87 nA. Each code now has operating points of its own, up and down from mid code, and each falls back to gmin stepping, because ngspice starts every operating point afresh (a second operating point of the same state stepped gmin too). To hold the cost near that of the sweep, trim_steps solves the DAC's bit 1 at mid code alone and takes I(bit 1) at every other code as I(bit 0) less the mid code's difference. That difference is the DAC's current step, which depends only on sum1 and the DAC's levels, both held by the servo, and the step figures use only I(bit 0) + I(bit 1).
 
 1.66 OTA1's margins on the extracted integrator1 (open)
 --------------------------------------------------------
