@@ -115,22 +115,44 @@ with the trim words set as in section 4. An all-ones stream (a rail at or above 
 4 Trim procedure
 ================
 
-The trim is taken once in production test at 27 C with vdda at 1.2 V, and the two words are then held in every condition. The steps follow.
+The trim is taken once in production test at 27 C with vdda at 1.2 V, and the two words are then held in every condition. The codes come from the charge-balance law of the network
 
-1. Set trim_gain and trim_offset to 100000 (32).
+    D = 0.5 + (Vrail - 0.3 V) Rdac1 / (0.6 V Rin) - Rdac1 / (2 Roff)
+
+with Rin and Roff taken for each code from the designed resistance of every bit below, because the offset step follows 1 / Roff squared and one linear step would land a large correction millivolts off. The designed values are those of ``measure/trim_design.py`` (rppd at tt and 27 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Item
+     - Gain chain (Rin)
+     - Offset chain (Roff)
+   * - Resistance at code 0
+     - 115,207.8 Ohm
+     - 51,930.4 Ohm
+   * - Bits 0 to 6
+     - 94.60, 189.21, 378.42, 756.84, 1514.27, 3030.88, 6056.19 Ohm
+     - 63.09, 126.18, 252.35, 504.70, 1009.25, 2017.88, 4039.93 Ohm
+   * - At mid code 1000000
+     - 121,264.0 Ohm
+     - 55,970.4 Ohm
+
+Rdac1 is 72,674.4 Ohm. The steps follow.
+
+1. Set trim_gain and trim_offset to 1000000 (64).
 2. Apply 0.7 V to rail, let three words pass, and average the next eight codes. This gives D_low = code / 65536.
 3. Do the same at 1.25 V for D_high.
 4. Compute the slope S = (D_high - D_low) / 0.55 V.
-5. The gain word is G = 32 + round((S - 1) / 0.001587), limited to 0 to 63. One gain step adds 192 Ohm to the 121 kOhm input resistor, which lowers the slope by 0.159 %.
-6. The density at 0.975 V with that gain word is predicted as
+5. The gain word G is the code whose Rin(G) brings S Rin(64) / Rin(G) nearest to 1.
+6. The gain trim pivots at the virtual ground of 0.3 V, so the density there is D_p = D_low - 0.4 V S. The offset word must move the density at 0.975 V by
 
-       D_mid = D_low + 0.275 S + 0.675 S (1 / (1 + 0.001587 (G - 32)) - 1)
+       M = 0.525 - D_p - 0.675 V S Rin(64) / Rin(G)
 
-   because the gain trim pivots at the virtual ground of 0.3 V.
-7. The offset word is O = 32 - round((D_mid - 0.525) / 0.001434), limited to 0 to 63. One offset step moves the density by 0.001434 (1.43 mV at the rail).
+7. The offset word O is the code whose move Rdac1 / 2 (1 / Roff(64) - 1 / Roff(O)) is nearest to M.
 8. Write G and O to trim_gain and trim_offset.
 
-Only the nominal step sizes enter the arithmetic, so a sample's own chain steps appear in its error after trim. The test program model_trim follows these steps on the model, and the static bench trim_drift follows them on the transistors' operating points.
+The test program model_trim computes the words this way on the model, and the static bench trim_drift on the transistors' operating points. Only the designed values enter the arithmetic, so a sample's own chain steps appear in its error after trim.
 
 5 Characteristics
 =================
