@@ -28,8 +28,8 @@ The leaves are xschem schematics in `xschem/`, and `spice/railmeter.spice` joins
 
 | Leaf | Contents |
 |---|---|
-| bias | 10 uA input mirror with cascoded sinks for both integrators, vcm divider (two 50 kOhm rppd strings) with 5 pF of cap_cmim |
-| integrator1 | rail input network in rppd, 7-bit gain and offset trim chains with NMOS switches and their gate level, Rdac1, Rbal, C1 with RZ and the folded-cascode OTA1 |
+| bias | 10 uA input mirror with cascoded sinks for both integrators, its input cascode biased by a diode branch of its own, vcm divider (two 50 kOhm rppd strings) with 5 pF of cap_cmim |
+| integrator1 | rail input network in rppd, 7-bit gain and offset trim chains of unit-length segments with equal NMOS switches in both branches of each bit and their gate level, Rdac1, Rbal, C1 with RZ and the folded-cascode OTA1 with a mirror-side cascode |
 | integrator2 | R2, R2g, C2, Cff, Cd with RD and the two-stage Miller OTA2 |
 | comparator | clock buffer, StrongARM latch, SR latch, falling-edge master-slave flip-flop, bit and bitstream drivers |
 | feedback_dac | predrivers from vdda and output inverters supplied from vref |
@@ -133,6 +133,9 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | integrator1 core, estimated before drawing | 180 x 150 um | about 200 x 200 um | the chains' segments take about 9,600 um2 of rppd (below) |
 | OTA1 mirror-side cascode | none | MN5 (160/1 um) under x, gate at the fold cascode level plus 5 uA through RBY | MN3's drain followed x, which follows vdda, and OTA1's input error drifted 0.28 mV at the ff process (design failure 1.33) |
 | OTA1 fold sinks, PMOS cascodes | 198/12 um, 40/0.5 um | 396/12 um, 80/0.5 um | 50 mV above vdsat at slow_hot with MN5 in the mirror branch (design failure 1.34) |
+| Bias leaf input cascode | gate on ibias | XM4 a diode from ibias to XM1, R1 (0.5 x 125 um) sunk by its own diode XM7 | XM4 was in triode at every corner, 66 mV below its saturation voltage at slow_hot (design failures 1.35 and 1.64) |
+| Trim arithmetic | one linear LSB for each word | the charge-balance law with each bit's designed resistance (datasheet section 4) | a large correction computed with one LSB lands millivolts off, because the offset step follows 1 / Roff squared (design review item 30) |
+| Model noise | white, sized at 31.25 kHz | white, with the in-band power of .noise from 610 Hz to 31.25 kHz | OTA1's flicker raised the in-band noise 1.0 to 1.4 dB above the estimate at one frequency (design review item 24) |
 | dac1 predrivers | equal edges after the bit | dac1 rises about 150 ps sooner after the bit than it falls | the comparator's bit falls 136 to 239 ps later than it rises, which skewed dac1's edges by up to 313 ps when timed from the clock (design failure 1.26) |
 
 ### 4.1 Trim chains for the layout
