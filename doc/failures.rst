@@ -425,7 +425,7 @@ model_agreement now counts 96 cycles on both sides after the same 64, so each tr
 1.57 trim_steps CPU time (open)
 --------------------------------
 
-trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept.
+trim_steps at typical (schematic, run steps_before) took 890.7 CPU seconds. Every point of its DC sweeps ends in dynamic gmin stepping, even though it starts from its neighbour's solution. A lean fixture with only integrator1 and bias, sum1 and out1 held by sources, needed gmin stepping at every one of 384 operating points as well (352 CPU seconds), and itl1 = 2000, gmin = 1e-15 and KLU did not avoid it. A sweep of the rail at one code needed it only at its first point, so the jump of the trim bits is what defeats Newton's method. Bits that ramp over half a code between integer codes, swept in quarter codes, still needed gmin stepping at 118 of 509 points (141 CPU seconds on the same fixture). Reading each step from single-bit weights loses up to 0.022 LSB (gain) and 0.075 LSB (offset) against the full sweep (item 1.56), too much for a row of 0.1 LSB, so the full sweep was kept. With an operating point at each code and the DAC's second state solved at mid code alone (item 1.65), trim_steps took 656 CPU seconds at typical and 679 at fast_cold on the redrawn integrator1's extraction (runs ts_typical and ts_fast_cold, two runs at once on a shared machine), against about 28 minutes for the DC sweep on the same extraction. Every operating point still steps gmin.
 
 1.61 Cost of a whole-circuit cycle
 -----------------------------------
