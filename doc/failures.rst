@@ -512,3 +512,8 @@ The benches swept each trim code as a DC sweep, so that every point started from
 --------------------------------------------------------
 
 The saturation bench on the redrawn integrator1's extraction (runs v_typical and v_fast_cold) gave the mirror devices MP3 and MP4 27.3 and 29.2 mV above their saturation voltage at typical, and the fold sinks MN1 and MN2 43.1 and 46.1 mV, where the schematic gave 72.6 mV or more for every device of OTA1 but MPG. The bias strings RBN, RBP and RBY are drawn in pieces, each with heads of its own, which moves the cascode levels against the schematic, but this was not confirmed. The row ota1_saturation stands in `signoff/pending`.
+
+1.67 model_agreement stopped by a warning
+------------------------------------------
+
+In the clean-clone CI of the redrawn integrator1, model_agreement gave no value at typical, slow_cold and fast_cold. Each transistor run at 0.7 V had finished and printed every figure, but its log began with "Warning: singular matrix: check node ...", which ngspice prints at the first iterations of the operating point (here at an rppd's inner node and at offset_seg1, a segment node behind an OFF switch) before gmin stepping solves it, and the agreement run took every line with "singular" for a failure. The conversion and swing runs print the same warning and signoff passed them. The agreement run now fails on a singular matrix only when ngspice reports it as an error. The three corners were run again with `signoff sim` after the change.
