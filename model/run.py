@@ -37,10 +37,10 @@ SKIP_CYCLES      = 64
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # ngspice warns of a singular matrix at the first iterations of an operating
-# point and then solves it by gmin stepping; a singular matrix that stops the
-# run comes as an error line.
-FAILURES = re.compile(r"(?mi)^\s*error|^(?!\s*warning: singular matrix).*singular|no convergence|without convergence"
-                      r"|timestep too small|aborted")
+# point and then solves it by gmin stepping, sometimes behind the models' own
+# output on one line. A singular matrix that stops the run comes as an error.
+FAILURES = re.compile(r"(?mi)^\s*error|(?<!warning: )singular|no convergence|without convergence|timestep too small"
+                      r"|aborted")
 
 
 # ------------------------------------------------------------------------------
