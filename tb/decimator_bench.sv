@@ -54,8 +54,8 @@ module decimator_bench;
     railmeter_model model (
         .clk         (clk),
         .rail        (rail),
-        .trim_gain   (6'b100000),
-        .trim_offset (6'b100000),
+        .trim_gain   (7'b1000000),
+        .trim_offset (7'b1000000),
         .bitstream   (model_bit),
         .out1        (out1),
         .out2        (out2)
