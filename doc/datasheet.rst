@@ -157,7 +157,7 @@ The test program model_trim computes the words this way on the model, and the st
 5 Characteristics
 =================
 
-The figures below come from the clean-clone CI run named in section 7. Each names its bench and its source. Transistor figures simulate the extracted integrator1 with the other leaves on their schematics, and model figures run the real-number model with parameters from block simulations of the same netlists at the same corner. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
+The figures below come from the clean-clone CI run named in section 7. Each names its bench and its source. Extracted figures simulate the redrawn integrator1 from its extraction with the other leaves on their schematics, schematic figures come from benches without integrator1, and model figures run the real-number model with parameters from block simulations of the same netlists at each point it evaluates. The corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C).
 
 5.1 Accuracy
 ------------
@@ -174,56 +174,92 @@ The error before trim is read at mid codes at 27 C and 1.2 V, and the error afte
      - slow_cold
      - fast_cold
      - Limit
-   * - Gain error before trim, 30 samples (trim_range, transistors)
-     - -0.27 to 0.44 %
+   * - Gain error before trim, 30 samples (trim_range, extracted)
+     - -0.17 to 0.19 %
      -
      -
      -
      - +-4 %
-   * - Offset error at 0.975 V before trim, 30 samples (trim_range, transistors)
-     - -5.34 to 2.90 mV
+   * - Offset error at 0.975 V before trim, 30 samples (trim_range, extracted)
+     - -3.20 to 6.41 mV
      -
      -
      -
      - +-15 mV
-   * - Gain and offset error before trim, no mismatch (trim_drift, transistors)
-     - 0.05 %, -0.98 mV
-     - 0.15 %, -1.63 mV
-     - 0.15 %, -1.63 mV
-     - -0.02 %, -0.23 mV
+   * - Gain and offset error before trim, no mismatch (trim_drift, extracted)
+     - 0.04 %, 0.67 mV
+     - 0.10 %, -0.08 mV
+     - 0.10 %, -0.08 mV
+     - 0.01 %, 1.95 mV
      -
-   * - Gain and offset error before trim, 30 samples (model_trim, model)
-     - -0.27 to 0.45 %, -5.95 to 3.17 mV
-     - -0.17 to 0.55 %, -6.51 to 2.73 mV
-     -
-     - -0.33 to 0.38 %, -5.19 to 3.78 mV
-     -
-   * - Static error after trim at the corner's own point (trim_drift, transistors)
-     - 0.63 mV
-     - 0.19 mV
-     - 0.74 mV
-     - -0.49 mV
+   * - Static error after trim at 27 C and 1.2 V, at the corner's point and the four ends of supply and temperature (trim_drift, extracted)
+     - -0.42 to 0.64 mV
+     - -0.26 to 0.61 mV
+     - -0.26 to 0.61 mV
+     - -0.65 to 0.85 mV
      - +-3 mV, own row
    * - Error after trim over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C, 30 samples (model_trim, model)
-     - -3.35 to 1.65 mV
-     - -2.83 to 1.65 mV
+     - -1.20 to 1.62 mV
+     - -1.25 to 1.40 mV
      -
-     - -5.15 to -1.84 mV (missed)
+     - -1.02 to 2.05 mV
      - +-4 mV
-   * - Density error, 384 cycles, at 0.7 / 1.0 / 1.25 V (conversion, transistors)
-     - 0.0000 / -0.0005 / -0.0005
-     - -0.0026 / - / -0.0031
-     - -0.0026 / - / -0.0005
-     - -0.0026 / - / -0.0005
+   * - Density error, 384 cycles, at 0.7 / 1.0 / 1.25 V (conversion, extracted)
+     - 0.0000 / 0.0021 / 0.0021
+     - 0.0000 / - / -0.0005
+     - 0.0000 / - / -0.0005
+     - 0.0026 / - / 0.0021
      - 0.01 typical, 0.015
-   * - Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement)
-     - -0.00045
-     - 0.00003
-     - 0.00053
-     - 0.00012
+   * - Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement, model and extracted)
+     - @@AT@@
+     - -0.00046
+     - @@AS@@
+     - @@AF@@
      - +-0.01
 
-The error after trim is missed at fast_cold, always at 110 C and 1.32 V, where OTA1's offset drift and a drift of the resistor ratios add up. Its worst sample reads -5.15 mV there. The first curve of section 6 shows it over the rail.
+The error after trim holds within 2.1 mV at every corner that the row judges, against 4 mV. The first curve of section 6 shows it over the rail. Each model_trim run prints its error budget, one group of parameters moved at a time from the trim point to the worst reading's point. The worst of each term over the 30 samples is given below beside the plan's allocation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Term (model_trim, model)
+     - Allocation
+     - typical
+     - slow_hot
+     - fast_cold
+   * - Trim quantization
+     - 0.65 mV
+     - -0.96 mV
+     - -0.57 mV
+     - 0.74 mV
+   * - OTA1 offset drift
+     - 0.7 mV
+     - 0.60 mV
+     - 0.40 mV
+     - 0.95 mV
+   * - Resistor ratios
+     - 0.4 mV
+     - 0.12 mV
+     - -0.17 mV
+     - 0.11 mV
+   * - Trim switches
+     - 0.3 mV
+     - 0.11 mV
+     - 0.11 mV
+     - -0.11 mV
+   * - DAC levels and edges
+     - 0.4 mV
+     - 0.66 mV
+     - 0.99 mV
+     - 0.52 mV
+   * - Leakage into sum1, vcm and noise
+     - 0.4 mV
+     - 0.06, -0.03, 0.08 mV
+     - -0.09, 0.06, 0.09 mV
+     - 0.34, -0.11, 0.08 mV
+
+Each figure is the worst sample of its own term, so the terms do not add up to the worst error. The comparator's offset and hysteresis are read at the trim point only, so the comparator's term (0.03 to 0.08 mV) holds its delay alone.
 
 5.2 Dynamic performance
 -----------------------
@@ -239,31 +275,31 @@ The error after trim is missed at fast_cold, always at 110 C and 1.32 V, where O
      - fast_cold
      - Limit
    * - SNDR in 31.25 kHz, -6 dBFS tone (model_spectrum, model)
-     - 74.9 dB
-     - 68.7 dB
-     - 68.8 dB
-     - 75.5 dB
+     - 73.5 dB
+     - 68.9 dB
+     - 68.4 dB
+     - 74.5 dB
      - 62 dB, 70 dB stretch
    * - 7.99 MHz tone below an equal in-band tone (model_alias, model)
-     - 77.7 dB
-     - 74.8 dB
-     - 77.4 dB
-     - 79.6 dB
+     - 77.8 dB
+     - 75.3 dB
+     - 76.6 dB
+     - 78.2 dB
      - 40 dB
-   * - Rail-referred noise density at 31.25 kHz, an estimate from .noise (model_spectrum's block simulation)
-     - 155 nV/rtHz
-     - 186 nV/rtHz
-     - 153 nV/rtHz
-     - 140 nV/rtHz
+   * - Rail-referred white noise density with the in-band power of .noise, an estimate (model_spectrum's block simulation)
+     - 182 nV/rtHz
+     - 218 nV/rtHz
+     - 182 nV/rtHz
+     - 164 nV/rtHz
      -
    * - dac1 skew, rise minus fall delay from the falling clock edge (model_spectrum's block simulation)
      - -22 ps
-     - -62 ps
+     - -63 ps
      - +64 ps
      - -31 ps
      - 100 ps, plan
 
-ngspice has no periodic noise analysis, so the model's noise is drawn from a seeded source whose density comes from .noise of integrator1 with its input network at the corner. The SNDR figures include that estimate.
+ngspice has no periodic noise analysis, so the model's noise is drawn from a seeded source sized from .noise of integrator1 with its input network at the corner, with the power that .noise gives from 610 Hz to 31.25 kHz, OTA1's flicker included. The SNDR figures include that estimate.
 
 5.3 Supply, load and stability
 ------------------------------
@@ -278,23 +314,23 @@ ngspice has no periodic noise analysis, so the model's noise is drawn from a see
      - slow_cold
      - fast_cold
      - Limit
-   * - Analog supply current, decimator excluded (conversion, transistors)
-     - 0.257 mA at 1.0 V
-     - 0.249 mA at 1.25 V
-     - 0.253 mA at 1.25 V
-     - 0.261 mA at 1.25 V
+   * - Analog supply current, decimator excluded (conversion, extracted)
+     - 0.269 mA at 1.0 V
+     - 0.260 mA at 1.25 V
+     - 0.263 mA at 1.25 V
+     - 0.273 mA at 1.25 V
      - 1.0 mA at typical
-   * - Rail current at 1.3 V, gain word 000000 (rail_load, transistors)
-     - 8.68 uA
+   * - Rail current at 1.3 V, gain word 0000000 (rail_load, extracted)
+     - 8.67 uA
      - 7.77 uA
-     - 7.93 uA
-     - 9.67 uA
+     - 7.92 uA
+     - 9.66 uA
      - 10 uA, stretch
-   * - OTA1 phase margin in the loop (stability_integrator1, transistors)
-     - 61.3 deg
-     - 64.2 deg
-     - 60.2 deg
-     - 60.9 deg
+   * - OTA1 phase margin in the loop (stability_integrator1, extracted)
+     - 68.2 deg
+     - 70.9 deg
+     - 67.1 deg
+     - 68.0 deg
      - 55 deg
    * - OTA1 phase margin, integrator1 alone (signoff/integrator1.toml, extracted)
      - 67.5 deg
@@ -302,12 +338,20 @@ ngspice has no periodic noise analysis, so the model's noise is drawn from a see
      - 65.4 deg
      - 68.0 deg
      - 55 deg
-   * - OTA2 phase margin (stability_integrator2, transistors)
-     - 82.6 deg
-     - 82.7 deg
-     - 87.1 deg
-     - 80.0 deg
+   * - OTA2 phase margin (stability_integrator2, schematic)
+     - 83.1 deg
+     - 83.7 deg
+     - 87.3 deg
+     - 80.5 deg
      - 55 deg
+   * - Smallest margin above vdsat in OTA1 and its bias / OTA2 / bias leaf (saturation, extracted)
+     - 27.3 / 189.8 / 97.6 mV
+     - -67.9 / 161.2 / 81.5 mV
+     - -35.4 / 178.3 / 133.5 mV
+     - 29.5 / 169.2 / 86.9 mV
+     - 50 mV, own row
+
+OTA1's smallest margin is MPG, the gate-level source of the trim switches, at the slow corners, and the mirror devices MP3 and MP4 on the extraction at typical and fast_cold (design failures 1.36 and 1.66). Both stand open.
 
 5.4 Decimator
 -------------

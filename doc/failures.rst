@@ -517,3 +517,8 @@ The saturation bench on the redrawn integrator1's extraction (runs v_typical and
 ------------------------------------------
 
 In the clean-clone CI of the redrawn integrator1, model_agreement gave no value at typical, slow_cold and fast_cold. Each transistor run at 0.7 V had finished and printed every figure, but its log began with "Warning: singular matrix: check node ...", which ngspice prints at the first iterations of the operating point (here at an rppd's inner node and at offset_seg1, a segment node behind an OFF switch) before gmin stepping solves it, and the agreement run took every line with "singular" for a failure. The conversion and swing runs print the same warning and signoff passed them. The agreement run now fails on a singular matrix only when ngspice reports it as an error. The three corners were run again with `signoff sim` after the change.
+
+1.68 The decimator bench's nominal model at six bits
+-----------------------------------------------------
+
+In the same CI, decimator_bench gave no value, because the model now takes seven-bit trim words by default and its hand-written nominal parameter file still held six chain bits ("no value for rin_bit6"). The planted fault saturation_off_by_one then could not be judged, since its row failed without the fault too. The nominal file now holds the designed chains of the seven-bit trim and the designed Rdac1, the bench drives mid code 1000000, and the bench passed again (0 failures of 39,676 checks, `signoff sim` after the change).
