@@ -211,10 +211,10 @@ The error before trim is read at mid codes at 27 C and 1.2 V, and the error afte
      - 0.0026 / - / 0.0021
      - 0.01 typical, 0.015
    * - Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement, model and extracted)
-     - @@AT@@
+     - -0.00043
      - -0.00046
-     - @@AS@@
-     - @@AF@@
+     - -0.00094
+     - 0.00003
      - +-0.01
 
 The error after trim holds within 2.1 mV at every corner that the row judges, against 4 mV. The first curve of section 6 shows it over the rail. Each model_trim run prints its error budget, one group of parameters moved at a time from the trim point to the worst reading's point. The worst of each term over the 30 samples is given below beside the plan's allocation.
@@ -398,6 +398,6 @@ The drawn first integrator follows (``make picture``). Its rail, DAC and offset 
 7 Sources of the figures
 ========================
 
-Every figure of section 5 comes from the clean-clone run of ``.ci/run`` whose time the README gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``. Its tables are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The noise densities and dac1's skew are parameters that the block simulations of model_spectrum printed in that run. Model figures come from the real-number model, transistor figures from the schematics of bias, integrator2, comparator and feedback_dac with the extracted integrator1, and the stability of integrator1 alone and its area from its extracted layout.
+Every figure of section 5 comes from the clean-clone run of ``.ci/run`` whose time the README gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``, except model_agreement at typical, slow_cold and fast_cold and decimator_bench. Those two benches gave no value in that run, for faults of the benches' own code that were mended afterwards (design failures 1.67 and 1.68), and their figures come from ``signoff sim`` runs of the same benches after the mends. The tables of the CI run are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The noise densities and dac1's skew are parameters that the block simulations of model_spectrum printed in that run. Model figures come from the real-number model, extracted figures from the redrawn integrator1's extraction with the schematics of bias, integrator2, comparator and feedback_dac, and schematic figures from benches without integrator1.
 
-The model benches run their own block simulations at each corner and sample, one ngspice process each, and print every parameter that the model takes. The words, readings and parameters of each model_trim run are in its command.log. A run whose transient stopped early or whose comparator track did not reach the trip was repeated once, and its parameter file says so.
+The model benches run their own block simulations at each corner and sample, one ngspice process each, and print every parameter that the model takes. The words, readings and parameters of each model_trim run are in its command.log. A run whose transient stopped early or whose comparator track did not reach the trip was repeated once, and its parameter file says so. Each parameter names the supply and temperature point it was read at.

@@ -52,35 +52,58 @@ The macro's pins follow. Digital pins swing vssa to vdda.
 
 ## 3 Results
 
-Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/railmeter.toml` and `signoff/integrator1.toml`). The whole-circuit and integrator1 benches simulate the extracted integrator1 (signoff's extraction, with its fingers merged and its couplings under 1 fF grounded, design failure 1.22) with the other leaves on their schematics, which carry junction areas and estimated wire loads. The model rows run the real-number model in Icarus with parameters from block simulations of the same netlists at the same corner. The bench of each row is named in its first column. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C). `doc/datasheet.rst` gives the same figures as a datasheet.
+Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` on `signoff/railmeter.toml` and `signoff/integrator1.toml`). The source column says where a figure comes from. "Extracted" figures simulate the redrawn integrator1 from signoff's extraction (with its fingers merged and its couplings under 1 fF grounded, design failure 1.22) and the other leaves on their schematics, which carry junction areas and estimated wire loads. "Schematic" figures come from benches without integrator1. "Model" figures run the real-number model in Icarus with parameters from block simulations of the same netlists, read at each point that the test program evaluates. The bench of each row is named in its first column. Corners are typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 110 C), slow_cold (ss, 1.08 V, 0 C) and fast_cold (ff, 1.32 V, 0 C). `doc/datasheet.rst` gives the same figures as a datasheet.
 
 | Row (bench) | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| Density error at 0.7 / 1.0 / 1.25 V (conversion) | transistors | 0.01 typical, 0.015 corners | 0.0000 / -0.0005 / -0.0005 | -0.0026 / - / -0.0031 | -0.0026 / - / -0.0005 | -0.0026 / - / -0.0005 |
-| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | transistors | none | -0.0010 / -0.0011 / -0.0009 | -0.0021 / - / -0.0014 | -0.0017 / - / -0.0008 | -0.0003 / - / -0.0006 |
-| Analog supply current at 1.0 V (conversion) | transistors | 1.0 mA at typical | 0.257 mA | 0.249 mA at 1.25 V | 0.253 mA at 1.25 V | 0.261 mA at 1.25 V |
-| out1 lowest and highest at 0.7 and 1.25 V (conversion) | transistors | 0.37 to 0.63 V | 0.446 to 0.554 V | 0.458 to 0.542 V | 0.455 to 0.543 V | 0.426 to 0.564 V |
-| out2 lowest and highest at 0.7 and 1.25 V (conversion) | transistors | 0.38 to 0.82 V | 0.461 to 0.744 V | 0.478 to 0.727 V | 0.470 to 0.734 V | 0.443 to 0.769 V |
-| out1 lowest and highest at 0.6 and 1.3 V (swing) | transistors | 0.37 to 0.63 V | 0.449 to 0.550 V | 0.457 to 0.542 V | 0.458 to 0.541 V | 0.435 to 0.559 V |
-| out2 lowest and highest at 0.6 and 1.3 V (swing) | transistors | 0.38 to 0.82 V | 0.454 to 0.746 V | 0.470 to 0.728 V | 0.463 to 0.737 V | 0.447 to 0.761 V |
-| Delay to out1's slope change, beyond the ideal (integrator_delay) | transistors | +-0.1 Ts | 0.019 Ts | 0.067 Ts | -0.014 Ts | 0.018 Ts |
-| Delay to half of out2's step (integrator_delay) | transistors | +-0.1 Ts, stretch | 0.076 Ts | 0.097 Ts | 0.089 Ts | 0.062 Ts |
-| OTA1 phase margin, crossover (stability_integrator1) | transistors | 55 degrees | 61.3, 8.4 MHz | 64.2, 6.5 MHz | 60.2, 8.6 MHz | 60.9, 9.2 MHz |
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | extracted | 0.01 typical, 0.015 corners | 0.0000 / 0.0021 / 0.0021 | 0.0000 / - / -0.0005 | 0.0000 / - / -0.0005 | 0.0026 / - / 0.0021 |
+| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | extracted | none | 0.0004 / 0.0008 / 0.0007 | 0.0002 / - / 0.0003 | -0.0005 / - / 0.0000 | 0.0018 / - / 0.0015 |
+| Analog supply current (conversion) | extracted | 1.0 mA at typical | 0.269 mA at 1.0 V | 0.260 mA at 1.25 V | 0.263 mA at 1.25 V | 0.273 mA at 1.25 V |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.37 to 0.63 V | 0.448 to 0.551 V | 0.457 to 0.541 V | 0.461 to 0.541 V | 0.435 to 0.564 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.38 to 0.82 V | 0.465 to 0.742 V | 0.480 to 0.727 V | 0.473 to 0.730 V | 0.449 to 0.760 V |
+| out1 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.37 to 0.63 V | 0.447 to 0.549 V | 0.460 to 0.540 V | 0.458 to 0.541 V | 0.437 to 0.563 V |
+| out2 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.38 to 0.82 V | 0.455 to 0.746 V | 0.473 to 0.727 V | 0.467 to 0.736 V | 0.439 to 0.760 V |
+| Delay to out1's slope change, beyond the ideal (integrator_delay) | extracted | +-0.1 Ts | 0.039 Ts | 0.087 Ts | 0.010 Ts | 0.036 Ts |
+| Delay to half of out2's step (integrator_delay) | extracted | +-0.1 Ts, stretch | 0.074 Ts | 0.095 Ts | 0.087 Ts | 0.060 Ts |
+| OTA1 phase margin, crossover (stability_integrator1) | extracted | 55 degrees | 68.2, 7.3 MHz | 70.9, 5.7 MHz | 67.1, 7.6 MHz | 68.0, 8.0 MHz |
 | OTA1 phase margin, integrator1 alone (signoff/integrator1.toml) | extracted | 55 degrees | 67.5, 6.8 MHz | 69.6, 5.4 MHz | 65.4, 7.4 MHz | 68.0, 7.3 MHz |
-| OTA2 phase margin, crossover (stability_integrator2) | transistors | 55 degrees | 82.6, 26 MHz | 82.7, 20 MHz | 87.1, 27 MHz | 80.0, 31 MHz |
-| Direct-path step missing at the decision (settling_integrator2) | transistors | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
-| Rail current at 1.3 V, gain code 000000 (rail_load) | transistors | 10 uA, stretch | 8.68 uA | 7.77 uA | 7.93 uA | 9.67 uA |
-| Static error after a trim at 27 C and 1.2 V (trim_drift) | transistors | +-3 mV | 0.63 mV | 0.19 mV | 0.74 mV | -0.49 mV |
-| Largest gain / offset chain step (trim_steps) | transistors | 1.5 LSB | 1.005 / 1.006 | 1.005 / 1.003 | 1.006 / 1.003 | 1.007 / 1.027 |
-| OTA1 input error at mean out1 (trim_steps) | transistors | +-1 mV | 0.33 mV | 0.33 mV | 0.17 mV | 0.42 mV |
-| Comparator offset, hysteresis, bit delay (comparator) | transistors | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
-| Error after trim, worst of 30 samples over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C (model_trim) | model | +-4 mV | -3.35 mV | -2.83 mV | not run | **-5.15 mV, missed** |
-| SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 74.9 dB | 68.7 dB | 68.8 dB | 75.5 dB |
-| 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.7 dB | 74.8 dB | 77.4 dB | 79.6 dB |
-| Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and transistors | +-0.01 | -0.00045 | 0.00003 | 0.00053 | 0.00012 |
+| OTA2 phase margin, crossover (stability_integrator2) | schematic | 55 degrees | 83.1, 26 MHz | 83.7, 19 MHz | 87.3, 26 MHz | 80.5, 31 MHz |
+| Direct-path step missing at the decision (settling_integrator2) | schematic | 5 % | 1.3 % | 0.9 % | 0.7 % | 1.9 % |
+| Rail current at 1.3 V, gain code 0000000 (rail_load) | extracted | 10 uA, stretch | 8.67 uA | 7.77 uA | 7.92 uA | 9.66 uA |
+| Static error after trim at 27 C and 1.2 V, at the corner's point and the four ends of supply and temperature (trim_drift) | extracted | +-3 mV | -0.42 to 0.64 mV | -0.26 to 0.61 mV | -0.26 to 0.61 mV | -0.65 to 0.85 mV |
+| Largest gain / offset chain step (trim_steps) | extracted | 1.5 LSB | 1.011 / 1.029 | 1.014 / 1.015 | 1.019 / 1.004 | 1.011 / 1.049 |
+| Largest departure of a gain / offset step from its design (trim_steps) | extracted | 0.1 LSB | **0.242**, missed / 0.024 | **0.280**, missed / 0.039 | **0.410**, missed / 0.061 | **0.259**, missed / 0.006 |
+| OTA1 input error at mean out1 (trim_steps) | extracted | +-1 mV | 0.051 mV | 0.066 mV | 0.019 mV | 0.059 mV |
+| Summed ON-resistance drift of the gain / offset switches over 0 to 110 C and 1.08 to 1.32 V (trim_chains) | extracted | 20 / 8 Ohm | **29.8 / 12.7 Ohm**, missed | **64.7 / 26.8 Ohm**, missed | **64.7 / 26.8 Ohm**, missed | **28.7 / 14.2 Ohm**, missed |
+| Change of the gain / offset chain from its OFF switches' current at 110 C (trim_chains) | extracted | +-5 Ohm | 0.4 / **-7.0 Ohm**, missed | 0.1 / -2.0 Ohm | 0.1 / -2.0 Ohm | 1.1 / **-18.3 Ohm**, missed |
+| Temperature coefficient of the gain / offset segments against the main units (trim_chains) | extracted | +-30 ppm/K | 0.1 / -2.5 | 0.0 / -0.3 | 0.0 / -0.3 | 0.3 / -7.6 |
+| Current into sum1 beyond the resistors' at 110 C, ON switches' gate current included (trim_chains, printed) | extracted | 0.8 nA for OFF switches and junctions alone | 6.5 nA | 1.5 nA | 1.5 nA | 20.9 nA |
+| Smallest margin above vdsat in OTA1 and its bias / OTA2 / bias leaf (saturation) | extracted | 50 mV | **27.3**, missed / 189.8 / 97.6 mV | **-67.9**, missed / 161.2 / 81.5 mV | **-35.4**, missed / 178.3 / 133.5 mV | **29.5**, missed / 169.2 / 86.9 mV |
+| Comparator offset, hysteresis, bit delay (comparator) | schematic | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
+| Error after trim, worst of 30 samples over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C (model_trim) | model | +-4 mV | -1.20 to 1.62 mV | -1.25 to 1.40 mV | not run | -1.02 to 2.05 mV |
+| SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 73.5 dB | 68.9 dB | 68.4 dB | 74.5 dB |
+| 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.8 dB | 75.3 dB | 76.6 dB | 78.2 dB |
+| Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and extracted | +-0.01 | -0.00043 | -0.00046 | -0.00094 | 0.00003 |
 | integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 58,110 um2 (203.4 x 285.6 um) | | | |
 
-The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge. The error after trim is the model's, with the two trim words found by the test program from readings of the decimator's code at 0.7 and 1.25 V at 27 C and 1.2 V, and then held over 15 rail levels at the corner's own point and at the four ends of supply and temperature. slow_cold has no row of its own there, because the row takes one corner for each process.
+The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge. The error after trim is the model's, with the two trim words computed by the test program from readings of the decimator's code at 0.7 and 1.25 V at 27 C and 1.2 V by the law of the datasheet's section 4, and then held over 15 rail levels at the corner's own point and at the four ends of supply and temperature. slow_cold has no row of its own there, because the row takes one corner for each process. The model reads its parameters at each of those points from its own block simulations.
+
+The model_trim runs also print each term of the error budget after trim, moving one group of parameters at a time from the trim point's value to the worst reading's point. The worst of each term over the 30 samples follows (`make budget` on the CI run's tables), beside the plan's allocation.
+
+| Term | Allocation | typical | slow_hot | fast_cold |
+|---|---|---|---|---|
+| Trim quantization | 0.65 mV | -0.96 mV | -0.57 mV | 0.74 mV |
+| OTA1 offset drift | 0.7 mV | 0.60 mV | 0.40 mV | 0.95 mV |
+| Resistor ratios | 0.4 mV | 0.12 mV | -0.17 mV | 0.11 mV |
+| Trim switches | 0.3 mV | 0.11 mV | 0.11 mV | -0.11 mV |
+| DAC levels and edges | 0.4 mV | 0.66 mV | 0.99 mV | 0.52 mV |
+| Comparator | | 0.03 mV | 0.08 mV | 0.08 mV |
+| Leakage into sum1 | 0.4 mV with vcm and noise | 0.06 mV | -0.09 mV | 0.34 mV |
+| vcm | | -0.03 mV | 0.06 mV | -0.11 mV |
+| Noise | | 0.08 mV | 0.09 mV | 0.08 mV |
+| Loop filter and rest | | -0.20 and 0.21 mV | -0.17 and -0.40 mV | -0.24 and 0.70 mV |
+
+Each figure is the worst sample of its own term, so the terms do not add up to the worst error. Trim quantization and the DAC's levels and edges exceed their allocations, and the error after trim holds within 2.1 mV all the same. The comparator's offset and hysteresis are carried from the trim point (design failure 1.50), so its term covers only its delay.
 
 The decimator's rows come from its Icarus benches and its stock OpenROAD flow, which have no process corner.
 
@@ -92,23 +115,41 @@ The decimator's rows come from its Icarus benches and its stock OpenROAD flow, w
 | Worst setup slack, slow and fast Liberty, 5 % derate (decimator_flow) | 0 ns | 48.43 ns |
 | Worst hold slack, slow and fast Liberty, 5 % derate (decimator_flow) | 0 ns | 0.10 ns |
 
-The rows over 30 fixed-seed mismatch samples at typical gave the figures below (benches trim_range and comparator). OTA1's and OTA2's input errors are those of the trim_range operating point at 0.975 V, printed and not judged.
+The rows over 30 fixed-seed mismatch samples at typical gave the figures below (benches trim_range and comparator, integrator1 extracted). OTA1's and OTA2's input errors are those of the trim_range operating point at 0.975 V, printed and not judged.
 
 | Row | Limit | Worst of 30 samples | Range |
 |---|---|---|---|
-| Gain error before trim | +-4 % | 0.44 % | -0.27 to 0.44 % |
-| Offset error at 0.975 V before trim | +-15 mV | -5.34 mV | -5.34 to 2.90 mV |
-| Gain reach, each direction | 4 % at least | 4.66 % | 4.66 to 4.74 % |
-| Offset reach after the best gain code | 15 mV at least | 39.1 mV | 39.1 to 42.6 mV |
+| Gain error before trim | +-4 % | 0.19 % | -0.17 to 0.19 % |
+| Offset error at 0.975 V before trim | +-15 mV | 6.41 mV | -3.20 to 6.41 mV |
+| Gain reach, each direction | 4 % at least | 4.68 % | 4.68 to 4.71 % |
+| Offset reach after the best gain code | 15 mV at least | 41.7 mV | 41.7 to 43.3 mV |
 | Comparator offset | +-20 mV | -10.98 mV | -10.98 to 9.03 mV |
-| OTA1 input error | printed | | -0.10 to 0.80 mV |
-| OTA2 input error | printed | | -4.84 to 4.01 mV |
+| OTA1 input error | printed | | -0.50 to 0.49 mV |
+| OTA2 input error | printed | | -3.39 to 7.80 mV |
 
-The three planted faults were each caught by `signoff run`: the Miller network returned to the mirror node (stability_integrator2), the feed-forward capacitor drawn at the direct-path capacitor's size (sndr), and the decimator's saturation compared with > in place of >= (decimator_bench). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) is caught by LVS in `signoff/integrator1.toml`.
+The planted faults were run by `signoff run` in that CI: the Miller network returned to the mirror node was caught by stability_integrator2 and the feed-forward capacitor drawn at the direct-path capacitor's size by sndr. The decimator's saturation compared with > in place of >= could not be judged there, because decimator_bench itself gave no value (below). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) was caught by LVS in `signoff/integrator1.toml`.
 
-One binding row is missed and stands in `signoff/pending`: the error after trim at fast_cold, where the ff process at 110 C and 1.32 V gives -1.84 to -5.15 mV over the 30 samples. OTA1's systematic offset drift and a drift of the resistor ratios at the hot, high-supply end add up there (design failures 1.16 and 1.29). The SNDR stretch row of 70 dB is missed at both slow corners. The crossed corners (`make crossings`, outside CI, on the revision before the DAC change) are tabled in `doc/crossings.rst`. Every block worked at each of them, and the one row missed there, the static error after trim at ff, 1.08 V and 110 C (-3.01 mV against +-3 mV), stands in `signoff/pending`.
+That CI ended with integrator1 SIGNOFF PASS and railmeter SIGNOFF FAIL, for two faults of the project's own benches and no miss of the circuit. model_agreement gave no value at typical, slow_cold and fast_cold, because it took ngspice's warning of a singular matrix at the first iterations of an operating point for a failure (design failure 1.67), and decimator_bench gave no value, because the model's nominal parameter file still held six chain bits (1.68). Both were mended after the run. The figures of model_agreement at typical, slow_cold and fast_cold and of decimator_bench above come from `signoff sim` runs of those benches after the mends, on the same netlists (model_agreement at slow_hot is the CI's). The whole CI was not run again after them.
 
-The whole CI (`.ci/run` on a clean clone, 271 tests and both configurations) took 56 minutes on 8 cores and 389 CPU minutes, against an aim of about 30 (design failure 1.30). The 90 runs of model_trim (1.2 minutes each on average), the nine conversion runs (10.9), the four model_agreement runs (11.5, each with two transistor runs side by side) and the eight swing runs (6.3) take most of it, each figure the mean time of one run in that CI.
+Every other row missed stands in `signoff/pending` with its figure: the step error of the gain chain at the carry of bit 6, the drift of both chains' switch resistance, the offset chain's OFF-current change, OTA1's saturation margin (MPG at the slow corners, and the mirror devices on the extraction), the OFF-switch current into sum1 not yet read apart, the SNDR stretch row at the slow corners and the crossed corners not run again. The error after trim is met at every corner it is judged at, within 2.1 mV against 4 mV, and the static error after trim within 0.85 mV at every corner and its four ends.
+
+The CI (`.ci/run` on a clean clone of the revision before the two mends, 375 tests and both configurations) took 72 minutes on 8 cores. The CPU minutes of each bench, sampled from /proc by `measure/cputime.py`, follow, 460 in all against the aim of 200 (design failure 1.30). The sampler misses processes shorter than half a second and the decimator flow's tools, which run outside the project's folder.
+
+| Bench | CPU minutes | Runs |
+|---|---|---|
+| model_trim | 213.4 | 90, 2.4 minutes each |
+| conversion | 70.0 | 9 |
+| trim_steps | 48.7 | 4 |
+| model_agreement | 24.4 | 4 |
+| swing | 23.4 | 4 |
+| trim_drift | 17.0 | 4 |
+| trim_range | 15.5 | 30 |
+| comparator | 13.8 | 34 |
+| model_alias, model_spectrum and the fault runs of model_spectrum | 20.3 | 24 |
+| integrator_delay | 7.3 | 4 |
+| all others | 6.1 | |
+
+model_trim now reads its dynamic parameters at each of its five points and its error budget in each run, which took it from 1.2 to 2.4 minutes a run (design failures 1.47 and 1.50). The whole-circuit transients are cheaper by about a fifth a cycle (1.61), swing takes one transient a corner (1.62) and model_agreement counts 96 cycles, but trim_steps now solves each code at its own operating point (1.65).
 
 ## 4 Changes to the planned values
 
@@ -180,9 +221,10 @@ The other targets follow. None of them gates CI.
 | `make duty` | the conversion at fast_cold and 1.25 V with 45 % and 55 % clock duty |
 | `make recovery` | the whole circuit at typical recovering from a rail held at 1.45 V for 64 cycles, with the decimated words after it |
 | `make decimator` | the decimator's two Icarus benches and its stock OpenROAD flow, as CI runs them |
+| `make budget` | the table of the error budget after trim, worst of each term over the model_trim runs of the last `make signoff` |
 | `make plots` | the datasheet's curves in `doc/`, from the tables of the last `make signoff` |
 
-DUTY_RECOVERY_PLACEHOLDER
+`make duty` ran on the schematics of the mended circuit before its layout was redrawn (OTA1's mirror-side cascode and the first seven-bit chains, integrator1 on its schematic): at fast_cold and 1.25 V, 45 % duty gave a density error of +0.0021 (charge-balance +0.0013) and 55 % gave -0.0005 (+0.0012), out1 within 0.431 to 0.567 V and out2 within 0.505 to 0.760 V. `make recovery` ran on the same schematics at typical, with the rail at 1.45 V for 64 cycles and then 1.0 V: out1 and out2 were back in range and every later 64-bit window within 2 counts of nominal after 12 cycles, the decimated word ending 258 cycles after the event read 65.5 mV off, and the first word without bits of the event (ending 386 cycles after it) 0.39 mV off. Neither was run on the extracted integrator1.
 
 ## 6 Layout of the project
 
