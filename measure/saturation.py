@@ -14,8 +14,8 @@ import re
 import subprocess
 
 from measure import MeasurementError, command, signoff_environment
+from measure.trim_drift import fixture_head
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # leaf, its instance in the loop fixture, figure
 LEAVES = (
@@ -91,16 +91,7 @@ def probes(subcircuits):
 def deck(header, netlist, devices):
     # One vector pair for each device, so that a failed lookup leaves a name
     # unset and cannot reuse the previous device's value.
-    lines = [
-        "* saturation: operating point of the loop fixture",
-        header,
-        f".include {netlist}",
-        f".include {ROOT}/benches/loop_fixture.spice",
-        "vjoin1 sum1_amp sum1 0",
-        "vjoin2 sum2_amp sum2 0",
-        ".control",
-        "op",
-    ]
+    lines = fixture_head("saturation: operating point of the loop fixture", header, netlist) + ["op"]
     for index, (_, device) in enumerate(devices):
         lines += [
             f"let vds{index} = @{device}[vds]",

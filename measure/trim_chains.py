@@ -18,7 +18,7 @@ import numpy
 
 from measure import MeasurementError, command, signoff_environment
 from measure import trim_design as design
-from measure.trim_drift import ROOT, corner_point, header_at
+from measure.trim_drift import ROOT, corner_point, fixture_head, header_at
 
 ENDS = ((0, 1.08), (0, 1.32), (110, 1.08), (110, 1.32))
 HOT = 110
@@ -166,14 +166,7 @@ def point_deck(name, header, netlist):
     probes = " ".join(f"v(xintegrator1.{node})" if node not in ("rail", "sum1", "dac1") else f"v({node})"
                       for node in NODES)
     codes = " ".join(f"{gain} {offset}" for gain, offset in CASES)
-    return "\n".join([
-        f"* {name}: trim chains at one point",
-        header,
-        f".include {netlist}",
-        f".include {ROOT}/benches/loop_fixture.spice",
-        "vjoin1 sum1_amp sum1 0",
-        "vjoin2 sum2_amp sum2 0",
-        ".control",
+    return "\n".join(fixture_head(f"{name}: trim chains at one point", header, netlist) + [
         "let gm = servo_gm",
         "let limit = servo_limit",
         "let servo = 0",

@@ -78,17 +78,16 @@ def corner_point(text):
     return float(temp[0]), float(vdd[0])
 
 
+def fixture_head(title, header, netlist):
+    """Title, header and the loop fixture with both integrators' inputs joined, up to .control."""
+    return [f"* {title}", header, f".include {netlist}", f".include {ROOT}/benches/loop_fixture.spice",
+            "vjoin1 sum1_amp sum1 0", "vjoin2 sum2_amp sum2 0", ".control"]
+
+
 def balance_points(name, header, netlist, levels, gain_code, offset_code, folder):
     """(I0, I1, vcm) at each rail level from operating points of the loop fixture."""
     rails = " ".join(f"{level:.4f}" for level in levels)
-    deck = "\n".join([
-        f"* {name}: static charge balance",
-        header,
-        f".include {netlist}",
-        f".include {ROOT}/benches/loop_fixture.spice",
-        "vjoin1 sum1_amp sum1 0",
-        "vjoin2 sum2_amp sum2 0",
-        ".control",
+    deck = "\n".join(fixture_head(f"{name}: static charge balance", header, netlist) + [
         "let level = vdd",
         "let gm = servo_gm",
         "let limit = servo_limit",
