@@ -215,7 +215,7 @@ The model misses accuracy_after_trim at fast_cold only. Over its 30 samples the 
 1.30 CI over its time aim
 --------------------------
 
-With the model and the decimator in place the clean-clone CI took 56 minutes and 389 CPU minutes on 8 cores, against an aim of about 30. A run of model_trim took 1.2 minutes on average over its 90 runs (item 1.28), a model_agreement run 11.5 minutes with its two transistor runs of 256 cycles side by side, a conversion run 10.9 and a swing run 6.3, each timed in that CI with every core busy. No bench was shortened below what its row needs, and the aim is not met.
+With the model and the decimator in place the clean-clone CI took 56 minutes and 389 CPU minutes on 8 cores, against an aim of about 30. A run of model_trim took 1.2 minutes on average over its 90 runs (item 1.28), a model_agreement run 11.5 minutes with its two transistor runs of 256 cycles side by side, a conversion run 10.9 and a swing run 6.3, each timed in that CI with every core busy. No bench was shortened below what its row needs, and the aim is not met. The clean-clone CI of the seven-bit chains and the redrawn integrator1 took 72 minutes on 8 cores and 460 CPU minutes by the per-bench table that CI now prints (sampled from /proc), of which model_trim took 213 after it came to read its parameters at every point (items 1.47 and 1.50). The aim of 200 CPU minutes is not met.
 
 1.31 Block simulations that stopped in some samples
 ----------------------------------------------------
