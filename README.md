@@ -127,7 +127,7 @@ The rows over 30 fixed-seed mismatch samples at typical gave the figures below (
 | OTA1 input error | printed | | -0.50 to 0.49 mV |
 | OTA2 input error | printed | | -3.39 to 7.80 mV |
 
-The planted faults were run by `signoff run` in that CI: the Miller network returned to the mirror node was caught by stability_integrator2 and the feed-forward capacitor drawn at the direct-path capacitor's size by sndr. The decimator's saturation compared with > in place of >= could not be judged there, because decimator_bench itself gave no value (below). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) was caught by LVS in `signoff/integrator1.toml`.
+The planted faults were run by `signoff run` in that CI: the Miller network returned to the mirror node was caught by stability_integrator2 and the feed-forward capacitor drawn at the direct-path capacitor's size by sndr. The decimator's saturation compared with > in place of >= could not be judged there, because decimator_bench itself gave no value (below). After the bench's mend, decimator_bench on a copy with that patch applied by hand gave 25 failures of 39,676 checks (`signoff sim`). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) was caught by LVS in `signoff/integrator1.toml`.
 
 That CI ended with integrator1 SIGNOFF PASS and railmeter SIGNOFF FAIL, for two faults of the project's own benches and no miss of the circuit. model_agreement gave no value at typical, slow_cold and fast_cold, because it took ngspice's warning of a singular matrix at the first iterations of an operating point for a failure (design failure 1.67), and decimator_bench gave no value, because the model's nominal parameter file still held six chain bits (1.68). Both were mended after the run. The figures of model_agreement at typical, slow_cold and fast_cold and of decimator_bench above come from `signoff sim` runs of those benches after the mends, on the same netlists (model_agreement at slow_hot is the CI's). The whole CI was not run again after them.
 
