@@ -15,6 +15,15 @@ def bench_path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
+def text_lines(path):
+    """The lines of a text file that hold more than white space."""
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return [line for line in lines if line.strip()]
+
+
 def signoff_environment():
     """(header text, netlist path, run folder) that signoff gives a command bench."""
     import pathlib

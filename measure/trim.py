@@ -20,7 +20,7 @@ its steps are shown to follow their designed values by the full sweep.
 
 import numpy
 
-from measure import MeasurementError, bench_path, command
+from measure import MeasurementError, bench_path, command, text_lines
 from measure import trim_design as design
 
 CODES = design.CODES
@@ -39,12 +39,8 @@ def balance_density(current_bit0, current_bit1):
 
 def read_points(path):
     """{(vrail, gain code, offset code): (I0, I1)} from lines of vrail, codes and the two servo currents."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     points = {}
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         try:
             rail, gain, offset, current_bit0, current_bit1 = (float(word) for word in line.split())
         except ValueError:

@@ -4,7 +4,7 @@
 
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, text_lines
 
 
 def read_columns(path, signals):
@@ -25,12 +25,8 @@ def read_columns(path, signals):
 
 def read_values(path, names):
     """Lines of `name value` written by the deck's echo commands."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     values = {}
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         words = line.split()
         try:
             if len(words) != 2:

@@ -42,7 +42,7 @@ from collections import defaultdict, namedtuple
 
 import numpy
 
-from measure import MeasurementError
+from measure import MeasurementError, text_lines
 from measure.comparator import bit_delays, decisions
 from measure.loopgain import loop_gain, phase_margins
 from measure.trim import balance_density
@@ -400,12 +400,8 @@ def record_control(path, label, values):
 
 def read_records(path, names):
     """{label: {name: value}} from the record lines of a run, every name present and finite."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     records, current = {}, None
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         words = line.split()
         if words[0] == "record" and len(words) == 2:
             current = records.setdefault(words[1], {})
@@ -692,12 +688,8 @@ def crossover(frequency, gain):
 
 def read_noise(path):
     """{name: density} from `print all` of a one-point noise run; names may hold spaces."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     values = {}
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         if " = " not in line:
             continue
         name, _, value = line.rpartition(" = ")
@@ -725,12 +717,8 @@ def read_band(path):
 
 
 def read_noise_totals(path):
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     values = {}
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         name, equals, value = line.partition("=")
         try:
             values[name.strip()] = float(value) if equals else math.nan
@@ -1194,12 +1182,8 @@ def points_control(requests):
 
 def read_operating_point(path):
     """Node voltages of `print all` after an op; branch currents and device-internal values (names with #) are left out."""
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise MeasurementError(f"{path}: {error}") from None
     voltages = {}
-    for line in filter(str.strip, lines):
+    for line in text_lines(path):
         name, equals, value = line.partition(" = ")
         name = name.strip()
         if not equals or not re.fullmatch(r"[\w.:\[\]]+(#\S+)?", name):
