@@ -10,9 +10,9 @@ The locked corners pair the slow process with low supply and the fast process wi
 
 ``signoff sim crossings/crossings.toml stability_integrator1 stability_integrator2 settling_integrator2 comparator trim_range rail_load trim_drift swing --corner CORNER --samples 0``
 
-which is what ``make crossings`` runs (here the six corners ran at once, each with ``-j 2``), on the circuit of this revision with integrator1 extracted as in the whole-circuit benches. The swing bench ran at both of its levels, 0.6 and 1.3 V, at each corner.
+which is what ``make crossings`` runs (here the six corners ran at once, each with ``-j 2``), on the revision before the seven-bit trim chains and OTA1's mirror-side cascode, with integrator1 extracted as in the whole-circuit benches. The swing bench ran at both of its levels, 0.6 and 1.3 V, at each corner.
 
-The corners are defined in ``crossings/crossings.toml``.
+The corners are defined in ``crossings/crossings.toml``, which now also holds ff_hot_high_supply (ff, 1.32 V, 110 C, res and cap bcs); that corner has not been run by ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -87,4 +87,4 @@ The figures of those runs follow. Phase margins are in degrees, the comparator's
      - -1.11 mV
      - out1 0.437 to 0.559, out2 0.461 to 0.746 V
 
-Every block worked at every crossing, and every row was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It is OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C, and it stands in ``signoff/pending``.
+On that revision every block worked at every crossing, and every row was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It was OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C. The present circuit, with the seven-bit chains and OTA1's mirror-side cascode (design failures 1.33 and 1.34), has not been run at these crossed corners, so the table gives no figure of it; ``signoff/pending`` lists that as crossings_not_rerun.
