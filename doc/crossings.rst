@@ -87,4 +87,4 @@ The figures of those runs follow. Phase margins are in degrees, the comparator's
      - -1.11 mV
      - out1 0.437 to 0.559, out2 0.461 to 0.746 V
 
-On that revision every block worked at every crossing, and every row was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It was OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C. The present circuit, with the seven-bit chains and OTA1's mirror-side cascode (design failures 1.33 and 1.34), has not been run at these crossed corners, so the table gives no figure of it; ``signoff/pending`` lists that as crossings_not_rerun.
+On that revision every block worked at every crossing, and every row was met except one. The static error after a trim at 27 C and 1.2 V reached -3.01 mV at ff_hot_low_supply (ff, 1.08 V, 110 C), against the project's row of +-3 mV. It was OTA1's systematic offset drift of design failure 1.16, which peaks at the fast process and 110 C. The present circuit, with the seven-bit chains and OTA1's mirror-side cascode (design failures 1.33 and 1.34), has not been run at these crossed corners, and the table gives no figure for it; ``signoff/pending`` lists that as crossings_not_rerun.

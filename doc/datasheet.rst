@@ -83,7 +83,7 @@ The decimator is placed in the digital domain at 1.2 V and has the pins below.
 3 Operation
 ===========
 
-With the clock running while vdda, vref and ibias come up, the loop reaches its steady pattern within about 26 cycles (rail at 0.95 V; start-up runs at the four locked corners with integrator1 extracted, on a revision before the seven-bit chains, design failure 1.5). A clock started after the supplies are up finds both integrators at their rails, and the loop then takes longer, as after a stopped clock (below). The decimator's first valid word follows 387 rising clock edges after rst_n is released, once the filter holds 382 bits of stream, and a new word follows every 128 cycles (16 us). A step of the rail has fully reached the code by the fourth word after it, because each word weighs the last 382 bits.
+With vref and ibias present from the start and the clock starting as vdda's 0.5 us ramp ends, the loop reaches its steady pattern within about 26 cycles (rail at 0.95 V; start-up runs of the conversion deck at the four locked corners with integrator1 extracted, on a revision before the seven-bit chains, design failure 1.5). A clock started later, even 0.5 us after the ramp, finds both integrators at their rails, and the loop then takes longer, as after a stopped clock (below). The decimator's first valid word follows 387 rising clock edges after rst_n is released, once the filter holds 382 bits of stream, and a new word follows every 128 cycles (16 us). A step of the rail has fully reached the code by the fourth word after it, because each word weighs the last 382 bits.
 
 An overload or a stopped clock latches no state. A stopped clock rails both integrators within about 0.5 us. After the rail was held at 0 V or 1.45 V for 64 cycles, or the clock low for 5 us, and 1.0 V then applied with a running clock, out1 and out2 were back in range after 15 to 41 cycles and the density right after 55 to 77 cycles, at typical, slow_cold and fast_cold. These figures come from the runs of the design review's third round (item 26) on the revision before the seven-bit chains, with integrator1 extracted. The third decimated word after the event was off by up to 131 mV and the fourth within about 1 mV. Words that include bits from before the event's end must therefore be discarded by the user until one whole word (382 bits) has passed.
 
