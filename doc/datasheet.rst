@@ -391,7 +391,7 @@ The second is the model's output spectrum for a -6 dBFS tone at typical, over 65
 
 .. image:: spectrum.png
 
-The drawn first integrator follows (``make picture``). Its rail, DAC and offset resistors lie in one common-centroid rppd row with dummies at both ends, the width-scaled segments of both trim chains lie in bit order in the two rows above it, OTA1's input pair is a cross-coupled quad inside a guard ring, and C1 is four equal cap_cmim units.
+The drawn first integrator follows (``make picture``). Its rail, DAC and offset resistors lie in one common-centroid rppd row with dummies at both ends, the width-scaled segments of both trim chains lie in bit order in the two rows above it, OTA1's input pair is a cross-coupled quad inside a guard ring, which two substrate ties cross above the rows of its fold sinks, and C1 is four equal cap_cmim units.
 
 .. image:: integrator1_layout.png
 

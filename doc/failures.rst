@@ -313,7 +313,7 @@ The runs below are signoff sim of model_trim without mismatch, integrator1 extra
 1.51 integrator1's core area with the seven-bit chains (open)
 --------------------------------------------------------------
 
-The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 285.6 um (58,110 um2, `signoff run signoff/integrator1.toml`), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 195 um of the height and the wiring channels 90 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
+The core drawn for the seven-bit chains and OTA1's mirror-side cascode is 203.4 x 289.6 um (58,924 um2, `signoff run signoff/integrator1.toml`, with the two substrate ties of item 1.69), against the aim of 180 x 150 um and the estimate of about 200 x 200 um made before drawing. The rows take 195 um of the height and the wiring channels 94 um. The chains' segments fill two rppd rows of 187 and 191 um above the row of main units, ROFF11 and the bias strings. MN1 and MN2 at 396/12 um are drawn as two rows of 33 um fingers, with MNB and MNS beside them, 32 um taller than the fold sinks of item 1.21. The three channels around the trim drivers take 40 um, because the 28 gate nets run from the drivers, which sit together at the left of the driver rows, to switches at the right of the same row (gain) or across the row above (offset), so nearly every net takes its own track. Each bit's inverters placed beside its own switches would shorten those nets, but the offset chain's row would then grow to about 217 um by its device widths, and this was not drawn. Item 1.21 is superseded by this one.
 
 1.52 Resistor widths of an odd number of grid steps drawn one step wide
 ------------------------------------------------------------------------
@@ -522,3 +522,8 @@ In the clean-clone CI of the redrawn integrator1, model_agreement gave no value 
 -----------------------------------------------------
 
 In the same CI, decimator_bench gave no value, because the model now takes seven-bit trim words by default and its hand-written nominal parameter file still held six chain bits ("no value for rin_bit6"). The planted fault saturation_off_by_one then could not be judged, since its row failed without the fault too. The nominal file now holds the designed chains of the seven-bit trim and the designed Rdac1, the bench drives mid code 1000000, and the bench passed again (0 failures of 39,676 checks, `signoff sim` after the change).
+
+1.69 OTA1's fold sinks too far from a substrate tie
+----------------------------------------------------
+
+The kit's latch-up rule LU.b allows no part of an N+ active outside an n-well more than 20 um from a substrate tie. MN1 and MN2 are drawn as two rows of 33 um fingers inside OTA1's guard ring, which tied them only from below and from the sides, so the upper 14 um of the first row, the middle of the second and two pieces of the MN3 and MN4 row above them lay farther than 20 um from a tie, in six places. signoff's drc passed that layout, because the kit's KLayout deck flags only an N+ active region that comes nowhere within 20 um of a tie, and each of these regions reached the ring somewhere. Two p+ bars now cross the ring from side to side, at the foot of the channels above the two rows of fold sinks, 0.7 um above each row as the ring's lower side lies 0.7 um below its own, and the tracks of those channels lie 2 um higher. The core grew by 4 um in height. A KLayout region check of the GDS from `make layout`, N+ active outside NWell less the ties grown by 19 um, left nothing (grown by 18 um, two strips at the top of the second row remained); this check is not kept in the project. With the ties, `signoff run signoff/integrator1.toml` passed, and saturation at typical (`signoff sim`) gave the same 27.3 mV for OTA1 as before.

@@ -675,6 +675,15 @@ set channel_height($ota_first) [expr {$channel_height($ota_first) + $ring_band}]
 set ring_channel [expr {$ota_last + 1}]
 set channel_height($ring_channel) [expr {$channel_height($ring_channel) + $ring_band + $well_margin}]
 
+# Substrate ties across the ring above each of OTA1's two rows of 33 um NMOS
+# fingers, so that no part of an N+ active lies more than 20 um from a tie
+# (LU.b): each row of fingers then has a tie below and above it. A tie lies
+# at the foot of its channel, below the tracks and clear of the n-wells.
+set tie_channels [list [expr {$ota_first + 1}] [expr {$ota_first + 2}]]
+foreach channel $tie_channels {
+    set channel_height($channel) [expr {$channel_height($channel) + $ring_band}]
+}
+
 # ------------------------------------------------------------------------------
 # Final row positions
 # ------------------------------------------------------------------------------
@@ -699,7 +708,8 @@ select clear
 
 proc track_y {channel net} {
     set slot [lindex [dict get $::track($channel) $net] 0]
-    return [expr {$::channel_base($channel) + $::channel_margin + ($slot + 0.5) * $::track_pitch}]
+    set floor [expr {$channel in $::tie_channels ? $::ring_band : 0}]
+    return [expr {$::channel_base($channel) + $floor + $::channel_margin + ($slot + 0.5) * $::track_pitch}]
 }
 
 # ------------------------------------------------------------------------------
@@ -778,6 +788,13 @@ for {set row 0} {$row < $row_count} {incr row} {
 # Guard ring around OTA1
 # ------------------------------------------------------------------------------
 
+# A bar of the ring: p+ active under Metal1, contacted along its length
+proc ring_bar {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
 set ring_left [expr {-$well_margin - 2.0}]
 set ring_right 0
 for {set row $ota_first} {$row <= $ota_last} {incr row} {
@@ -792,9 +809,14 @@ foreach {x1 y1 x2 y2} [list \
         $ring_left [expr {$ring_top - 1.0}] $ring_right $ring_top \
         $ring_left $ring_bottom [expr {$ring_left + 1.0}] $ring_top \
         [expr {$ring_right - 1.0}] $ring_bottom $ring_right $ring_top] {
-    rect psd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    ring_bar $x1 $y1 $x2 $y2
+}
+
+# Each tie runs from the ring's left side to its right side, 0.7 um above
+# the row below it, as the ring's lower side lies 0.7 um below its row.
+foreach channel $tie_channels {
+    set tie_bottom [expr {$channel_base($channel) + 0.7}]
+    ring_bar $ring_left $tie_bottom $ring_right [expr {$tie_bottom + 1.0}]
 }
 
 # The ring joins vssa where the stubs of the outer taps cross it
