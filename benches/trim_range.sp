@@ -4,6 +4,11 @@
 
 .include loop_fixture.spice
 
+* Dynamic gmin stepping in factors of 3 in place of 10, which solves every
+* operating point of these sweeps on the extracted integrator1 (design
+* failure 1.70)
+.option gminfactor=3
+
 .param code_step=63
 .csparam code_step={code_step}
 

@@ -527,3 +527,11 @@ In the same CI, decimator_bench gave no value, because the model now takes seven
 ----------------------------------------------------
 
 The kit's latch-up rule LU.b allows no part of an N+ active outside an n-well more than 20 um from a substrate tie. MN1 and MN2 are drawn as two rows of 33 um fingers inside OTA1's guard ring, which tied them only from below and from the sides, so the upper 14 um of the first row, the middle of the second and two pieces of the MN3 and MN4 row above them lay farther than 20 um from a tie, in six places. signoff's drc passed that layout, because the kit's KLayout deck flags only an N+ active region that comes nowhere within 20 um of a tie, and each of these regions reached the ring somewhere. Two p+ bars now cross the ring from side to side, at the foot of the channels above the two rows of fold sinks, 0.7 um above each row as the ring's lower side lies 0.7 um below its own, and the tracks of those channels lie 2 um higher. The core grew by 4 um in height. A KLayout region check of the GDS from `make layout`, N+ active outside NWell less the ties grown by 19 um, left nothing (grown by 18 um, two strips at the top of the second row remained); this check is not kept in the project. With the ties, `signoff run signoff/integrator1.toml` passed, and saturation at typical (`signoff sim`) gave the same 27.3 mV for OTA1 as before.
+
+1.70 Operating points of the trim sweeps on the extraction with the substrate ties
+----------------------------------------------------------------------------------
+
+In the clean-clone CI of the layout of item 1.69, three benches gave no value. trim_range at typical sample 3 stopped at offset code 0 with bit 0 at 0.975 V, and trim_steps at slow_hot at gain code 42 with bit 0 at 1.25 V: dynamic gmin stepping, true gmin stepping and source stepping each failed, and the transient operating point stopped with a timestep too small. The new extraction holds the same devices, sizes and nets as the previous one (compared line by line without the instance names), but in another order and with other couplings. Dynamic gmin stepping in factors of 3 in place of ngspice's 10 (option gminfactor, in trim_range.sp, which trim_steps includes) solved both points. KLU also solved the first, but stopped three of the 30 samples of trim_range at typical, and was not taken. With the factor of 3, trim_range at typical gave the same table at every code of the 29 samples that had converged before, but for one current by 1e-11 A, and trim_steps the same figures as before at the four corners (`signoff sim`). trim_drift at fast_cold had solved every operating point but failed on ngspice's warning of a singular matrix at the first iterations of one, which its own check took for a failure, as model_agreement did in item 1.67. trim_drift, trim_chains, saturation and the model's runs now share one test of a failed ngspice run (measure/__init__.py), which passes that warning, and trim_drift at fast_cold then gave -0.65 to 0.85 mV as before.
+
+Under mismatch the devices of the new extraction draw other samples for the same seeds, because the draws follow the netlist's order. On the same devices, the worst offset error before trim of trim_range at typical is 3.63 mV (sample 17) on the new extraction and 6.41 mV (sample 26) on the previous one (`signoff sim` of both).
+

@@ -3,7 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
+
+# A failed ngspice run. ngspice warns of a singular matrix at the first
+# iterations of an operating point and then solves it by gmin stepping,
+# sometimes behind the models' own output on one line; a singular matrix that
+# stops the run comes as an error.
+NGSPICE_FAILURES = re.compile(r"(?mi)^\s*error\b|(?<!warning: )singular|no convergence|without convergence"
+                              r"|timestep too small|aborted")
 
 
 class MeasurementError(Exception):
@@ -22,6 +30,11 @@ def text_lines(path):
     except OSError as error:
         raise MeasurementError(f"{path}: {error}") from None
     return [line for line in lines if line.strip()]
+
+
+def ngspice_failed(returncode, log):
+    """Whether an ngspice run with this exit code and output failed."""
+    return returncode != 0 or NGSPICE_FAILURES.search(log) is not None
 
 
 def signoff_environment():

@@ -13,7 +13,7 @@ import pathlib
 import re
 import subprocess
 
-from measure import MeasurementError, command, signoff_environment
+from measure import MeasurementError, command, ngspice_failed, signoff_environment
 from measure.trim_drift import fixture_head
 
 
@@ -143,7 +143,7 @@ def main(argv):
     done = subprocess.run(["ngspice", "-b", "saturation.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "saturation.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|singular|no convergence", output):
+    if ngspice_failed(done.returncode, output):
         raise MeasurementError("ngspice failed on saturation.sp, see saturation.log")
 
     margins = read_probes(output, devices)

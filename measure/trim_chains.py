@@ -16,7 +16,7 @@ import subprocess
 
 import numpy
 
-from measure import MeasurementError, command, signoff_environment
+from measure import MeasurementError, command, ngspice_failed, signoff_environment
 from measure import trim_design as design
 from measure.trim_drift import ROOT, corner_point, fixture_head, header_at
 
@@ -217,7 +217,7 @@ def run_point(name, header, netlist, folder):
     (folder / f"{name}.dat").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|singular|no convergence|timestep too small", done.stdout + done.stderr):
+    if ngspice_failed(done.returncode, done.stdout + done.stderr):
         raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
     try:
         table = numpy.loadtxt(folder / f"{name}.dat", ndmin=2)

@@ -17,7 +17,7 @@ import sys
 
 import numpy
 
-from measure import MeasurementError, command, signoff_environment
+from measure import MeasurementError, command, ngspice_failed, signoff_environment
 from measure.trim import DENSITY_OFFSET, MID_CODE, balance_density
 from measure.trim_design import trim_codes
 
@@ -113,7 +113,7 @@ def balance_points(name, header, netlist, levels, gain_code, offset_code, folder
     (folder / f"{name}.dat").unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|singular|no convergence|timestep too small", done.stdout + done.stderr):
+    if ngspice_failed(done.returncode, done.stdout + done.stderr):
         raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
     return read_balance(folder / f"{name}.dat", levels)
 

@@ -42,7 +42,7 @@ from collections import defaultdict, namedtuple
 
 import numpy
 
-from measure import MeasurementError, text_lines
+from measure import MeasurementError, ngspice_failed, text_lines
 from measure.comparator import bit_delays, decisions
 from measure.loopgain import loop_gain, phase_margins
 from measure.trim import balance_density
@@ -104,8 +104,6 @@ THERMAL_SHARE    = 0.05
 # codes (1.4e-4 at fast_cold, codes 127 and 127).
 BALANCE_LIMIT    = 2e-4
 BIT_STEPS        = 4
-
-FAILURES = re.compile(r"(?mi)^\s*error\b|singular|no convergence|without convergence|timestep too small|aborted")
 
 
 class Parameters(dict):
@@ -383,7 +381,7 @@ def run_deck(folder, name, text, prefixes=()):
         raise MeasurementError(f"cannot run ngspice: {error}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or FAILURES.search(log):
+    if ngspice_failed(done.returncode, log):
         raise MeasurementError(f"ngspice failed on {name}.sp, see {folder / name}.log")
     return log
 

@@ -10,7 +10,7 @@ import subprocess
 
 import numpy
 
-from measure import MeasurementError, command, signoff_environment, spectrum
+from measure import MeasurementError, command, ngspice_failed, signoff_environment, spectrum
 from measure.bitstream import DENSITY_OFFSET, balance_density
 from measure.trim_drift import corner_point
 from measure.waveform import read_columns, read_values
@@ -36,11 +36,6 @@ COUNT_CYCLES     = 96
 SKIP_CYCLES      = 64
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-# ngspice warns of a singular matrix at the first iterations of an operating
-# point and then solves it by gmin stepping, sometimes behind the models' own
-# output on one line. A singular matrix that stops the run comes as an error.
-FAILURES = re.compile(r"(?mi)^\s*error|(?<!warning: )singular|no convergence|without convergence|timestep too small"
-                      r"|aborted")
 
 
 # ------------------------------------------------------------------------------
@@ -484,7 +479,7 @@ def agreement(environment, seed):
     for level, (run, process) in runs.items():
         log, _ = process.communicate()
         (run / "agreement.log").write_text(log)
-        if process.returncode != 0 or FAILURES.search(log):
+        if ngspice_failed(process.returncode, log):
             raise MeasurementError(f"ngspice failed at {level} V, see {run / 'agreement.log'}")
         settings = read_values(run / "modulator.txt", ["vrail", "vdd", "skip", "count"])
         if (settings["skip"], settings["count"]) != (SKIP_CYCLES, COUNT_CYCLES):

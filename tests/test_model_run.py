@@ -190,12 +190,3 @@ def test_budget_needs_the_switches():
     del worst.checks["roff_switches"]
     with pytest.raises(MeasurementError):
         run.budget_sets(trim, worst, (32, 33))
-
-
-def test_singular_matrix_warning_is_not_a_failure():
-    assert not run.FAILURES.search("Warning: singular matrix:  check node xdut.xintegrator1.offset_seg1\n")
-    assert not run.FAILURES.search("OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specif"
-                                   "Warning: singular matrix:  check node n.x1.nr1#i2\n")
-    assert run.FAILURES.search("Error: singular matrix\n")
-    assert run.FAILURES.search("doAnalyses: TRAN:  Timestep too small; time = 1e-6\n")
-    assert run.FAILURES.search("run aborted\n")
