@@ -175,13 +175,13 @@ The error before trim is read at mid codes at 27 C and 1.2 V, and the error afte
      - fast_cold
      - Limit
    * - Gain error before trim, 30 samples (trim_range, extracted)
-     - -0.17 to 0.19 %
+     - -0.17 to 0.18 %
      -
      -
      -
      - +-4 %
    * - Offset error at 0.975 V before trim, 30 samples (trim_range, extracted)
-     - -3.20 to 6.41 mV
+     - -3.28 to 3.63 mV
      -
      -
      -
@@ -199,25 +199,25 @@ The error before trim is read at mid codes at 27 C and 1.2 V, and the error afte
      - -0.65 to 0.85 mV
      - +-3 mV, own row
    * - Error after trim over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C, 30 samples (model_trim, model)
-     - -1.20 to 1.62 mV
-     - -1.25 to 1.40 mV
+     - -1.03 to 1.83 mV
+     - -1.05 to 1.64 mV
      -
-     - -1.02 to 2.05 mV
+     - -1.10 to 2.50 mV
      - +-4 mV
    * - Density error, 384 cycles, at 0.7 / 1.0 / 1.25 V (conversion, extracted)
      - 0.0000 / 0.0021 / 0.0021
+     - 0.0026 / - / -0.0005
      - 0.0000 / - / -0.0005
-     - 0.0000 / - / -0.0005
-     - 0.0026 / - / 0.0021
+     - 0.0000 / - / 0.0021
      - 0.01 typical, 0.015
    * - Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement, model and extracted)
      - -0.00043
-     - -0.00046
-     - -0.00094
-     - 0.00003
+     - -0.00045
+     - -0.00075
+     - 0.00102
      - +-0.01
 
-The error after trim holds within 2.1 mV at every corner that the row judges, against 4 mV. The first curve of section 6 shows it over the rail. Each model_trim run prints its error budget, one group of parameters moved at a time from the trim point to the worst reading's point. The worst of each term over the 30 samples is given below beside the plan's allocation.
+The error after trim holds within 2.5 mV at every corner that the row judges, against 4 mV. The first curve of section 6 shows it over the rail. Each model_trim run prints its error budget, one group of parameters moved at a time from the trim point to the worst reading's point. The worst of each term over the 30 samples is given below beside the plan's allocation.
 
 .. list-table::
    :header-rows: 1
@@ -230,36 +230,36 @@ The error after trim holds within 2.1 mV at every corner that the row judges, ag
      - fast_cold
    * - Trim quantization
      - 0.65 mV
-     - -0.96 mV
-     - -0.57 mV
-     - 0.74 mV
+     - -0.82 mV
+     - 0.57 mV
+     - -0.65 mV
    * - OTA1 offset drift
      - 0.7 mV
-     - 0.60 mV
-     - 0.40 mV
-     - 0.95 mV
+     - 0.86 mV
+     - 0.61 mV
+     - 1.43 mV
    * - Resistor ratios
      - 0.4 mV
-     - 0.12 mV
-     - -0.17 mV
      - 0.11 mV
+     - 0.17 mV
+     - 0.14 mV
    * - Trim switches
      - 0.3 mV
-     - 0.11 mV
-     - 0.11 mV
+     - -0.08 mV
+     - -0.09 mV
      - -0.11 mV
    * - DAC levels and edges
      - 0.4 mV
-     - 0.66 mV
-     - 0.99 mV
-     - 0.52 mV
+     - 0.63 mV
+     - 1.13 mV
+     - 0.53 mV
    * - Leakage into sum1, vcm and noise
      - 0.4 mV
-     - 0.06, -0.03, 0.08 mV
-     - -0.09, 0.06, 0.09 mV
-     - 0.34, -0.11, 0.08 mV
+     - -0.08, 0.03, 0.11 mV
+     - -0.09, 0.11, 0.11 mV
+     - 0.35, -0.03, 0.11 mV
 
-Each figure is the worst sample of its own term, so the terms do not add up to the worst error. The comparator's offset and hysteresis are read at the trim point only, so the comparator's term (0.03 to 0.08 mV) holds its delay alone.
+Each figure is the worst sample of its own term, so the terms do not add up to the worst error. The comparator's offset and hysteresis are read at the trim point only, so the comparator's term (0.06 to 0.11 mV) holds its delay alone.
 
 5.2 Dynamic performance
 -----------------------
@@ -276,7 +276,7 @@ Each figure is the worst sample of its own term, so the terms do not add up to t
      - Limit
    * - SNDR in 31.25 kHz, -6 dBFS tone (model_spectrum, model)
      - 73.5 dB
-     - 68.9 dB
+     - 68.8 dB
      - 68.4 dB
      - 74.5 dB
      - 62 dB, 70 dB stretch
@@ -284,7 +284,7 @@ Each figure is the worst sample of its own term, so the terms do not add up to t
      - 77.8 dB
      - 75.3 dB
      - 76.6 dB
-     - 78.2 dB
+     - 77.4 dB
      - 40 dB
    * - Rail-referred white noise density with the in-band power of .noise, an estimate (model_spectrum's block simulation)
      - 182 nV/rtHz
@@ -398,6 +398,6 @@ The drawn first integrator follows (``make picture``). Its rail, DAC and offset 
 7 Sources of the figures
 ========================
 
-Every figure of section 5 comes from the clean-clone run of ``.ci/run`` whose time the README gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``, except model_agreement at typical, slow_cold and fast_cold and decimator_bench. Those two benches gave no value in that run, for faults of the benches' own code that were mended afterwards (design failures 1.67 and 1.68), and their figures come from ``signoff sim`` runs of the same benches after the mends. The tables of the CI run are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The noise densities and dac1's skew are parameters that the block simulations of model_spectrum printed in that run. Model figures come from the real-number model, extracted figures from the redrawn integrator1's extraction with the schematics of bias, integrator2, comparator and feedback_dac, and schematic figures from benches without integrator1.
+Every figure of section 5 comes from the clean-clone run of ``.ci/run`` whose time the README gives, which runs ``signoff run`` on ``signoff/railmeter.toml`` and ``signoff/integrator1.toml``. The tables of the CI run are left in ``build/signoff/railmeter/spec/values.csv`` and in each run's folder. The noise densities and dac1's skew are parameters that the block simulations of model_spectrum printed in that run. Model figures come from the real-number model, extracted figures from the redrawn integrator1's extraction with the schematics of bias, integrator2, comparator and feedback_dac, and schematic figures from benches without integrator1.
 
 The model benches run their own block simulations at each corner and sample, one ngspice process each, and print every parameter that the model takes. The words, readings and parameters of each model_trim run are in its command.log. A run whose transient stopped early or whose comparator track did not reach the trip was repeated once, and its parameter file says so. Each parameter names the supply and temperature point it was read at.

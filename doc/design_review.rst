@@ -41,12 +41,12 @@ The plan was reviewed before circuit work by reviewers who saw only the specific
      - The after-trim budget summed to 4.1 mV against 4 mV.
      - Serious
      - The budget is summed linearly and closes at 3.5 mV with the switch limits of item 4 and an OTA1 offset sigma of 0.35 mV.
-     - ``accuracy_after_trim`` (bench ``model_trim``) at typical, slow_hot and fast_cold with 30 samples each. CI: within -1.25 to 2.05 mV at typical, slow_hot and fast_cold, after the mends of the third round; the earlier revision missed it with -5.15 mV at fast_cold, design failure 1.29).
+     - ``accuracy_after_trim`` (bench ``model_trim``) at typical, slow_hot and fast_cold with 30 samples each. CI: within -1.10 to 2.50 mV at typical, slow_hot and fast_cold, after the mends of the third round; the earlier revision missed it with -5.15 mV at fast_cold, design failure 1.29).
    * - 6
      - A 384-cycle count carries the first integrator's end states, which alone use 0.008 of the 0.01 agreement limit.
      - Serious
      - The agreement row compares charge-balance densities over 32 + 192 cycles (one count is 0.0052 of density there, item 2.5).
-     - ``model_agreement`` at every corner over 32 + 192 cycles (CI and the runs after it: -0.00094 to 0.00003), and the tests of ``measure/bitstream.py``.
+     - ``model_agreement`` at every corner over 32 + 192 cycles (CI: -0.00075 to 0.00102), and the tests of ``measure/bitstream.py``.
    * - 7
      - A 416-cycle transient takes 11.8 CPU minutes, so CI overran its estimate.
      - Serious
@@ -112,7 +112,7 @@ The first transistor circuit was read and run at its corners and at the ends of 
      - A behavioural loop matched the transistors only with about 0.2 Ts of delay beyond the DAC's half cycle, which cost 8 to 10 dB of SQNR at the fast RC corner.
      - Serious
      - The bench ``integrator_delay`` measured 0.20 to 0.33 Ts to out1's change of slope. Its cause is the feed-through zero of the single-stage integrator rather than OTA1's bandwidth, and a 2 kOhm RZ in series with C1 brought it to -0.023 to +0.055 Ts. The behavioural loop carries the measured lag and both OTAs' poles.
-     - The row ``out1_delay`` (within 0.1 Ts, bench ``integrator_delay``) at every corner, and ``out2_delay`` as a printed stretch row. The model takes OTA1's and OTA2's crossovers in their integrators and the bit's and dac1's measured delays from block simulations at each corner, and ``model_agreement`` compares it with the transistors at every corner (CI and the runs after it: within -0.00094 to 0.00003).
+     - The row ``out1_delay`` (within 0.1 Ts, bench ``integrator_delay``) at every corner, and ``out2_delay`` as a printed stretch row. The model takes OTA1's and OTA2's crossovers in their integrators and the bit's and dac1's measured delays from block simulations at each corner, and ``model_agreement`` compares it with the transistors at every corner (CI: within -0.00075 to 0.00102).
    * - 2.3
      - With 0.7 Ts of DAC delay the behavioural loop settled into several steady cycles for one input, with out2 peaks from 0.75 to 1.08 V.
      - Serious

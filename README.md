@@ -56,13 +56,13 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 
 | Row (bench) | Source | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| Density error at 0.7 / 1.0 / 1.25 V (conversion) | extracted | 0.01 typical, 0.015 corners | 0.0000 / 0.0021 / 0.0021 | 0.0000 / - / -0.0005 | 0.0000 / - / -0.0005 | 0.0026 / - / 0.0021 |
-| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | extracted | none | 0.0004 / 0.0008 / 0.0007 | 0.0002 / - / 0.0003 | -0.0005 / - / 0.0000 | 0.0018 / - / 0.0015 |
+| Density error at 0.7 / 1.0 / 1.25 V (conversion) | extracted | 0.01 typical, 0.015 corners | 0.0000 / 0.0021 / 0.0021 | 0.0026 / - / -0.0005 | 0.0000 / - / -0.0005 | 0.0000 / - / 0.0021 |
+| Charge-balance density error at 0.7 / 1.0 / 1.25 V (conversion, printed) | extracted | none | 0.0006 / 0.0008 / 0.0007 | 0.0005 / - / 0.0003 | -0.0006 / - / 0.0000 | 0.0016 / - / 0.0015 |
 | Analog supply current (conversion) | extracted | 1.0 mA at typical | 0.269 mA at 1.0 V | 0.260 mA at 1.25 V | 0.263 mA at 1.25 V | 0.273 mA at 1.25 V |
-| out1 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.37 to 0.63 V | 0.448 to 0.551 V | 0.457 to 0.541 V | 0.461 to 0.541 V | 0.435 to 0.564 V |
-| out2 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.38 to 0.82 V | 0.465 to 0.742 V | 0.480 to 0.727 V | 0.473 to 0.730 V | 0.449 to 0.760 V |
-| out1 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.37 to 0.63 V | 0.447 to 0.549 V | 0.460 to 0.540 V | 0.458 to 0.541 V | 0.437 to 0.563 V |
-| out2 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.38 to 0.82 V | 0.455 to 0.746 V | 0.473 to 0.727 V | 0.467 to 0.736 V | 0.439 to 0.760 V |
+| out1 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.37 to 0.63 V | 0.448 to 0.552 V | 0.460 to 0.541 V | 0.461 to 0.539 V | 0.435 to 0.566 V |
+| out2 lowest and highest at 0.7 and 1.25 V (conversion) | extracted | 0.38 to 0.82 V | 0.463 to 0.741 V | 0.480 to 0.725 V | 0.474 to 0.730 V | 0.446 to 0.761 V |
+| out1 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.37 to 0.63 V | 0.453 to 0.546 V | 0.459 to 0.538 V | 0.459 to 0.540 V | 0.430 to 0.562 V |
+| out2 lowest and highest at 0.6 and 1.3 V, one run (swing) | extracted | 0.38 to 0.82 V | 0.464 to 0.740 V | 0.475 to 0.729 V | 0.468 to 0.734 V | 0.441 to 0.767 V |
 | Delay to out1's slope change, beyond the ideal (integrator_delay) | extracted | +-0.1 Ts | 0.039 Ts | 0.087 Ts | 0.010 Ts | 0.036 Ts |
 | Delay to half of out2's step (integrator_delay) | extracted | +-0.1 Ts, stretch | 0.074 Ts | 0.095 Ts | 0.087 Ts | 0.060 Ts |
 | OTA1 phase margin, crossover (stability_integrator1) | extracted | 55 degrees | 68.2, 7.3 MHz | 70.9, 5.7 MHz | 67.1, 7.6 MHz | 68.0, 8.0 MHz |
@@ -80,11 +80,11 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 | Current into sum1 beyond the resistors' at 110 C, ON switches' gate current included (trim_chains, printed) | extracted | 0.8 nA for OFF switches and junctions alone | 6.5 nA | 1.5 nA | 1.5 nA | 20.9 nA |
 | Smallest margin above vdsat in OTA1 and its bias / OTA2 / bias leaf (saturation) | extracted | 50 mV | **27.3**, missed / 189.8 / 97.6 mV | **-67.9**, missed / 161.2 / 81.5 mV | **-35.4**, missed / 178.3 / 133.5 mV | **29.5**, missed / 169.2 / 86.9 mV |
 | Comparator offset, hysteresis, bit delay (comparator) | schematic | hysteresis +-5 mV, bit delay 0.02 Ts (2.5 ns); offset +-20 mV over 30 samples | -0.98 mV, -0.04 mV, 0.48 ns | -0.98 mV, -0.04 mV, 0.73 ns | -0.97 mV, -0.04 mV, 0.75 ns | -0.99 mV, -0.04 mV, 0.32 ns |
-| Error after trim, worst of 30 samples over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C (model_trim) | model | +-4 mV | -1.20 to 1.62 mV | -1.25 to 1.40 mV | not run | -1.02 to 2.05 mV |
-| SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 73.5 dB | 68.9 dB | 68.4 dB | 74.5 dB |
-| 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.8 dB | 75.3 dB | 76.6 dB | 78.2 dB |
-| Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and extracted | +-0.01 | -0.00043 | -0.00046 | -0.00094 | 0.00003 |
-| integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 58,110 um2 (203.4 x 285.6 um) | | | |
+| Error after trim, worst of 30 samples over 0.6 to 1.3 V, 1.08 to 1.32 V and 0 to 110 C (model_trim) | model | +-4 mV | -1.03 to 1.83 mV | -1.05 to 1.64 mV | not run | -1.10 to 2.50 mV |
+| SNDR in 31.25 kHz, -6 dBFS (model_spectrum) | model | 62 dB, 70 dB stretch | 73.5 dB | 68.8 dB | 68.4 dB | 74.5 dB |
+| 7.99 MHz tone below an equal in-band tone (model_alias) | model | 40 dB | 77.8 dB | 75.3 dB | 76.6 dB | 77.4 dB |
+| Model minus transistors, charge-balance density at 0.7 and 1.25 V (model_agreement) | model and extracted | +-0.01 | -0.00043 | -0.00045 | -0.00075 | 0.00102 |
+| integrator1 core area (signoff/integrator1.toml) | layout | 180 x 150 um aimed | 58,924 um2 (203.4 x 289.6 um) | | | |
 
 The comparator's offset and hysteresis are read to the bench's ramp step of 2 mV a cycle, so an offset is known within 1 mV and a hysteresis within 2 mV; the bit delay is the later of the bit's two delays after the falling clock edge. The error after trim is the model's, with the two trim words computed by the test program from readings of the decimator's code at 0.7 and 1.25 V at 27 C and 1.2 V by the law of the datasheet's section 4, and then held over 15 rail levels at the corner's own point and at the four ends of supply and temperature. slow_cold has no row of its own there, because the row takes one corner for each process. The model reads its parameters at each of those points from its own block simulations.
 
@@ -92,18 +92,18 @@ The model_trim runs also print each term of the error budget after trim, moving 
 
 | Term | Allocation | typical | slow_hot | fast_cold |
 |---|---|---|---|---|
-| Trim quantization | 0.65 mV | -0.96 mV | -0.57 mV | 0.74 mV |
-| OTA1 offset drift | 0.7 mV | 0.60 mV | 0.40 mV | 0.95 mV |
-| Resistor ratios | 0.4 mV | 0.12 mV | -0.17 mV | 0.11 mV |
-| Trim switches | 0.3 mV | 0.11 mV | 0.11 mV | -0.11 mV |
-| DAC levels and edges | 0.4 mV | 0.66 mV | 0.99 mV | 0.52 mV |
-| Comparator | | 0.03 mV | 0.08 mV | 0.08 mV |
-| Leakage into sum1 | 0.4 mV with vcm and noise | 0.06 mV | -0.09 mV | 0.34 mV |
-| vcm | | -0.03 mV | 0.06 mV | -0.11 mV |
-| Noise | | 0.08 mV | 0.09 mV | 0.08 mV |
-| Loop filter and rest | | -0.20 and 0.21 mV | -0.17 and -0.40 mV | -0.24 and 0.70 mV |
+| Trim quantization | 0.65 mV | -0.82 mV | 0.57 mV | -0.65 mV |
+| OTA1 offset drift | 0.7 mV | 0.86 mV | 0.61 mV | 1.43 mV |
+| Resistor ratios | 0.4 mV | 0.11 mV | 0.17 mV | 0.14 mV |
+| Trim switches | 0.3 mV | -0.08 mV | -0.09 mV | -0.11 mV |
+| DAC levels and edges | 0.4 mV | 0.63 mV | 1.13 mV | 0.53 mV |
+| Comparator | | -0.08 mV | 0.11 mV | 0.06 mV |
+| Leakage into sum1 | 0.4 mV with vcm and noise | -0.08 mV | -0.09 mV | 0.35 mV |
+| vcm | | 0.03 mV | 0.11 mV | -0.03 mV |
+| Noise | | 0.11 mV | 0.11 mV | 0.11 mV |
+| Loop filter and rest | | -0.20 and -0.20 mV | -0.15 and -0.89 mV | -0.21 and -0.18 mV |
 
-Each figure is the worst sample of its own term, so the terms do not add up to the worst error. Trim quantization and the DAC's levels and edges exceed their allocations, and the error after trim holds within 2.1 mV all the same. The comparator's offset and hysteresis are carried from the trim point (design failure 1.50), so its term covers only its delay.
+Each figure is the worst sample of its own term, so the terms do not add up to the worst error. Trim quantization, OTA1's offset drift and the DAC's levels and edges exceed their allocations, and the error after trim holds within 2.5 mV all the same. The comparator's offset and hysteresis are carried from the trim point (design failure 1.50), so its term covers only its delay.
 
 The decimator's rows come from its Icarus benches and its stock OpenROAD flow, which have no process corner.
 
@@ -119,37 +119,35 @@ The rows over 30 fixed-seed mismatch samples at typical gave the figures below (
 
 | Row | Limit | Worst of 30 samples | Range |
 |---|---|---|---|
-| Gain error before trim | +-4 % | 0.19 % | -0.17 to 0.19 % |
-| Offset error at 0.975 V before trim | +-15 mV | 6.41 mV | -3.20 to 6.41 mV |
+| Gain error before trim | +-4 % | 0.18 % | -0.17 to 0.18 % |
+| Offset error at 0.975 V before trim | +-15 mV | 3.63 mV | -3.28 to 3.63 mV |
 | Gain reach, each direction | 4 % at least | 4.68 % | 4.68 to 4.71 % |
-| Offset reach after the best gain code | 15 mV at least | 41.7 mV | 41.7 to 43.3 mV |
+| Offset reach after the best gain code | 15 mV at least | 41.8 mV | 41.8 to 43.3 mV |
 | Comparator offset | +-20 mV | -10.98 mV | -10.98 to 9.03 mV |
-| OTA1 input error | printed | | -0.50 to 0.49 mV |
+| OTA1 input error | printed | | -0.38 to 0.47 mV |
 | OTA2 input error | printed | | -3.39 to 7.80 mV |
 
-The planted faults were run by `signoff run` in that CI: the Miller network returned to the mirror node was caught by stability_integrator2 and the feed-forward capacitor drawn at the direct-path capacitor's size by sndr. The decimator's saturation compared with > in place of >= could not be judged there, because decimator_bench itself gave no value (below). After the bench's mend, decimator_bench on a copy with that patch applied by hand gave 25 failures of 39,676 checks (`signoff sim`). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) was caught by LVS in `signoff/integrator1.toml`.
+The planted faults were run by `signoff run` in that CI: the Miller network returned to the mirror node was caught by stability_integrator2 (14.9 degrees at slow_cold), the feed-forward capacitor drawn at the direct-path capacitor's size by sndr (41.8 dB at fast_cold), and the decimator's saturation compared with > in place of >= by decimator_bench (25 failed checks). The layout fault of integrator1 (the offset chain's bypass switches strapped to the wrong phase of their bit) was caught by LVS in `signoff/integrator1.toml`.
 
-That CI ended with integrator1 SIGNOFF PASS and railmeter SIGNOFF FAIL, for two faults of the project's own benches and no miss of the circuit. model_agreement gave no value at typical, slow_cold and fast_cold, because it took ngspice's warning of a singular matrix at the first iterations of an operating point for a failure (design failure 1.67), and decimator_bench gave no value, because the model's nominal parameter file still held six chain bits (1.68). Both were mended after the run. The figures of model_agreement at typical, slow_cold and fast_cold and of decimator_bench above come from `signoff sim` runs of those benches after the mends, on the same netlists (model_agreement at slow_hot is the CI's). The whole CI was not run again after them.
+That CI ended with integrator1 SIGNOFF PASS and railmeter SIGNOFF OPEN: every row missed stands in `signoff/pending` with its figure: the step error of the gain chain at the carry of bit 6, the drift of both chains' switch resistance, the offset chain's OFF-current change, OTA1's saturation margin (MPG at the slow corners, and the mirror devices on the extraction), the OFF-switch current into sum1 not yet read apart, the SNDR stretch row at the slow corners and the crossed corners not run again. The error after trim is met at every corner it is judged at, within 2.5 mV against 4 mV, and the static error after trim within 0.85 mV at every corner and its four ends.
 
-Every other row missed stands in `signoff/pending` with its figure: the step error of the gain chain at the carry of bit 6, the drift of both chains' switch resistance, the offset chain's OFF-current change, OTA1's saturation margin (MPG at the slow corners, and the mirror devices on the extraction), the OFF-switch current into sum1 not yet read apart, the SNDR stretch row at the slow corners and the crossed corners not run again. The error after trim is met at every corner it is judged at, within 2.1 mV against 4 mV, and the static error after trim within 0.85 mV at every corner and its four ends.
-
-The CI (`.ci/run` on a clean clone of the revision before the two mends, 375 tests and both configurations) took 72 minutes on 8 cores. The CPU minutes of each bench, sampled from /proc by `measure/cputime.py`, follow, 460 in all against the aim of 200 (design failure 1.30). The sampler misses processes shorter than half a second and the decimator flow's tools, which run outside the project's folder.
+The CI (`.ci/run` on a clean clone of this revision, 378 tests and both configurations) took 57 minutes on 8 cores (3414 s for `make test`). The CPU minutes of each bench, sampled from /proc by `measure/cputime.py`, follow, 368 in all against the aim of 200 (design failure 1.30). The sampler misses processes shorter than half a second and the decimator flow's tools, which run outside the project's folder.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
-| model_trim | 213.4 | 90, 2.4 minutes each |
-| conversion | 70.0 | 9 |
-| trim_steps | 48.7 | 4 |
-| model_agreement | 24.4 | 4 |
-| swing | 23.4 | 4 |
-| trim_drift | 17.0 | 4 |
-| trim_range | 15.5 | 30 |
-| comparator | 13.8 | 34 |
-| model_alias, model_spectrum and the fault runs of model_spectrum | 20.3 | 24 |
-| integrator_delay | 7.3 | 4 |
-| all others | 6.1 | |
+| model_trim | 177.6 | 90, 2.0 minutes each |
+| conversion | 57.9 | 9 |
+| trim_steps | 33.6 | 4 |
+| swing | 19.7 | 4 |
+| model_agreement | 19.3 | 4 |
+| model_alias, model_spectrum and the fault runs of model_spectrum | 13.9 | 24 |
+| trim_range | 13.6 | 30 |
+| trim_drift | 12.5 | 4 |
+| comparator | 8.9 | 34 |
+| integrator_delay | 6.0 | 4 |
+| all others | 5.3 | |
 
-model_trim now reads its dynamic parameters at each of its five points and its error budget in each run, which took it from 1.2 to 2.4 minutes a run (design failures 1.47 and 1.50). The whole-circuit transients are cheaper by about a fifth a cycle (1.61), swing takes one transient a corner (1.62) and model_agreement counts 96 cycles, but trim_steps now solves each code at its own operating point (1.65).
+model_trim now reads its dynamic parameters at each of its five points and its error budget in each run, which took it from 1.2 to 2.0 minutes a run in this CI (design failures 1.47 and 1.50). The whole-circuit transients are cheaper by about a fifth a cycle (1.61), swing takes one transient a corner (1.62) and model_agreement counts 96 cycles, but trim_steps now solves each code at its own operating point (1.65).
 
 ## 4 Changes to the planned values
 
@@ -167,7 +165,7 @@ The first-cut values of the plan were kept except for the changes below, each wi
 | comparator bias | a bias current from the bias leaf | none | the StrongARM latch and its logic draw no static current |
 | vref load | 11 uA | about 9 uA | Rbal adds 2 uA and RGL returns 2.4 to 2.9 uA to the divider's 5.4 to 6.7 uA and the DAC's 3.6 uA (block simulations) |
 | OTA2 current | 150 uA budget | 90 uA | enough for 79 to 87 degrees and settling within 2 % |
-| integrator1 core | 180 x 150 um | 203.4 x 285.6 um | OTA1's fold sinks at 396/12 um, the chains' unit-length segments in two rows of their own and the wiring channels beside the trim drivers, design failure 1.51 |
+| integrator1 core | 180 x 150 um | 203.4 x 289.6 um | OTA1's fold sinks at 396/12 um, the chains' unit-length segments in two rows of their own and the wiring channels beside the trim drivers, design failure 1.51 |
 | Trim words | 6 bits each | 7 bits each, mid code 1000000 | half-step quantization of 1.0 mV with 6 bits, design review item 30 |
 | Trim segments | short rppd units of 2.72 and 1.66 um | rppd at the main units' 23.3 um, widened for each bit's share of a unit | the short units' heads held their rise from 27 to 110 C to 0.21 % against 1.56 % (design failure 1.29) |
 | Offset chain place | between Roff and vssa, gates from vdda | between sum1 and Roff, gates from gate_level | its OFF switches leaked 0.2 uA per 100 um at ff and 110 C with no negative gate drive (design failure 1.39) |
