@@ -511,7 +511,7 @@ The benches swept each trim code as a DC sweep, so that every point started from
 1.66 OTA1's margins on the extracted integrator1 (open)
 --------------------------------------------------------
 
-The saturation bench on the redrawn integrator1's extraction (runs v_typical and v_fast_cold) gave the mirror devices MP3 and MP4 27.3 and 29.2 mV above their saturation voltage at typical, and the fold sinks MN1 and MN2 43.1 and 46.1 mV, where the schematic gave 72.6 mV or more for every device of OTA1 but MPG. The bias strings RBN, RBP and RBY are drawn in pieces, each with heads of its own, which moves the cascode levels against the schematic, but this was not confirmed. The row ota1_saturation stands in `signoff/pending`.
+The saturation bench on the redrawn integrator1's extraction (runs v_typical and v_fast_cold) gave the mirror devices MP3 and MP4 27.3 and 29.2 mV above their saturation voltage at typical, and the fold sinks MN1 and MN2 43.1 and 46.1 mV, where the schematic gave 72.6 mV or more for every device of OTA1 but MPG. The bias strings RBN, RBP and RBY are drawn in pieces, each with heads of its own, which moves the cascode levels against the schematic, but this was not confirmed. The extracted netlist (`make extracted`) compared device by device with the schematic netlist holds MN1 and MN2 with 12 fingers of 33 um where the schematic has 44 of 9 um, and MNB and MNS with 2 fingers of 18 um where it has 4 of 9 um; widths, lengths and every other device agree. signoff's LVS compares total width only, so it passes, but the finger width moves the mirror through the width-dependent model parameters. The layout script's size table draws those finger counts, against the rule that a drawn device keeps the schematic's finger count. It is the likeliest cause of the low margins, but this was not confirmed by simulation, and the layout was not changed. The row ota1_saturation stands in `signoff/pending`.
 
 1.67 model_agreement stopped by a warning
 ------------------------------------------

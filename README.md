@@ -131,7 +131,7 @@ The planted faults were run by `signoff run` in that CI: the Miller network retu
 
 That CI ended with integrator1 SIGNOFF PASS and railmeter SIGNOFF OPEN: every row missed stands in `signoff/pending` with its figure: the step error of the gain chain at the carry of bit 6, the drift of both chains' switch resistance, the offset chain's OFF-current change, OTA1's saturation margin (MPG at the slow corners, and the mirror devices on the extraction), the OFF-switch current into sum1 not yet read apart, the SNDR stretch row at the slow corners and the crossed corners not run again. The error after trim is met at every corner it is judged at, within 2.5 mV against 4 mV, and the static error after trim within 0.85 mV at every corner and its four ends.
 
-The CI (`.ci/run` on a clean clone of this revision, 378 tests and both configurations) took 57 minutes on 8 cores (3414 s for `make test`). The CPU minutes of each bench, sampled from /proc by `measure/cputime.py`, follow, 368 in all against the aim of 200 (design failure 1.30). The sampler misses processes shorter than half a second and the decimator flow's tools, which run outside the project's folder.
+The CI (`.ci/run` on a clean clone of this revision, 378 tests and both configurations) took 57 minutes on 8 cores (3414 s for `make test`), 27 minutes over the aim of 30. The CPU minutes of each bench, sampled from /proc by `measure/cputime.py`, follow, 368 in all against the aim of 200 (design failure 1.30). The sampler misses processes shorter than half a second and the decimator flow's tools, which run outside the project's folder.
 
 | Bench | CPU minutes | Runs |
 |---|---|---|
